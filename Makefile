@@ -1,0 +1,55 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, test and sign off figmar
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+GENERATED := netlist/column.spice netlist/slice.spice netlist/figmar.spice \
+             benches/macro.sp
+
+.PHONY: all netlists macro test signoff check pending clean
+
+all: netlists
+
+# ----------------------------------------------------------------------------
+# Generated netlists and decks
+# ----------------------------------------------------------------------------
+
+netlists: $(GENERATED)
+
+netlist/column.spice netlist/slice.spice netlist/figmar.spice &: tools/levels.py
+	$(PYTHON) tools/levels.py
+
+benches/macro.sp: tools/macro_deck.py
+	$(PYTHON) tools/macro_deck.py
+
+# ----------------------------------------------------------------------------
+# Main job: the whole macro at typical
+# ----------------------------------------------------------------------------
+
+macro: netlists
+	$(SIGNOFF) sim signoff/figmar.toml macro --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: netlists test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# split.py    bitline split at SAE over sense offset sigma
+# ----------------------------------------------------------------------------
+"""Split bench of figmar, run by signoff as a command bench."""
+
+import os
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+DRAWS = 50
+SEARCH_RANGE_V = 0.1
+SEARCH_STEPS = 12
+READ_STOP_NS = 4.6
+MINIMUM_SIGMA_MV = 0.5
+
+
+class BenchError(Exception):
+    """A simulation or a measurement that gives no figure."""
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no waveform")
+    names, columns = lines[0], {name: [] for name in lines[0]}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise BenchError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {' '.join(words)!r}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def crossing(times, values, level, rising=True, after=0.0):
+    """Time of the first crossing of level in the given direction after a time."""
+    for k in range(1, len(times)):
+        if times[k] < after:
+            continue
+        before, now = values[k - 1] - level, values[k] - level
+        if (before < 0 <= now) if rising else (before > 0 >= now):
+            return times[k - 1] + (times[k] - times[k - 1]) * before / (before - now)
+    raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V after {after:g} s")
+
+
+def value_at(times, values, time):
+    """Linear interpolation of a waveform."""
+    if not times[0] <= time <= times[-1]:
+        raise BenchError(f"{time:g} s is outside the waveform")
+    for k in range(1, len(times)):
+        if times[k] >= time:
+            span = times[k] - times[k - 1]
+            share = (time - times[k - 1]) / span if span else 1.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    return values[-1]
+
+
+def split_at_crossing(times, strobe, high, low, level):
+    """high minus low where the strobe first rises through level."""
+    moment = crossing(times, strobe, level)
+    return value_at(times, high, moment) - value_at(times, low, moment)
+
+
+def flip_point(trials):
+    """The differential at which the latch flips, from (dv, SO - SOB) trials.
+
+    SO wins above the flip point, so every trial that SO wins must lie above
+    every trial that it loses."""
+    wins = [dv for dv, difference in trials if difference > 0]
+    losses = [dv for dv, difference in trials if difference <= 0]
+    if not wins or not losses:
+        raise BenchError("the search never saw the latch flip, so the offset lies outside its range")
+    if min(wins) <= max(losses):
+        raise BenchError(f"the latch is not monotonic in the differential: SO wins at {min(wins):g} V and loses at {max(losses):g} V")
+    return (min(wins) + max(losses)) / 2
+
+
+def sigma(values, least):
+    """Sample standard deviation, which must be at least least."""
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} draws give no sigma")
+    spread = statistics.stdev(values)
+    if not spread >= least:
+        raise BenchError(f"the draws do not spread (sigma {spread:g}, at least {least:g} expected), so no mismatch was drawn")
+    return spread
+
+
+def trials_of(log_text):
+    """The (dv, SO - SOB) pairs that the offset deck echoes."""
+    trials = []
+    for line in log_text.splitlines():
+        if line.startswith("trial"):
+            words = line.split()
+            try:
+                trials.append((float(words[1]), float(words[2])))
+            except (IndexError, ValueError):
+                raise BenchError(f"unreadable trial line {line!r}") from None
+    return trials
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def mismatch_header(header, process, seed):
+    """The header with the MOS sections swapped for their mismatch ones and a fixed seed."""
+    pattern = re.compile(rf"(?m)^(\.lib\s+\S+cornerMOS[lh]v\.lib\s+)mos_{re.escape(process)}(_mismatch)?\s*$")
+    text, count = pattern.subn(rf"\g<1>mos_{process}_mismatch", header)
+    if count != 2:
+        raise BenchError(f"the header names mos_{process} in {count} MOS libraries, not 2")
+    text, count = re.subn(r"(?m)^(\.option\s.*?)\bseed=\d+", rf"\g<1>seed={seed}", text)
+    if count != 1:
+        raise BenchError("the header has no .option seed to replace")
+    return text
+
+
+def fill(template, fields):
+    text = (BENCHES / template).read_text()
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", str(value))
+    if left := re.findall(r"@[A-Z]+@", text):
+        raise BenchError(f"{template} keeps the fields {', '.join(sorted(set(left)))}")
+    return text
+
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|undefined parameter|no such|not a valid|too (few|many) parameters", re.I | re.M)
+
+
+def simulate(folder, name, text):
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    log_text = log.read_text(errors="replace")
+    if done.returncode != 0 or (found := ERRORS.search(log_text)):
+        why = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {deck}: {why}")
+    return log_text
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def read(folder, fields, screen, vdd):
+    """One read. Returns the split at the sense-amplifier inputs, CLK to SAE and CLK to Q."""
+    name = f"read_screen{screen}"
+    waves_path = folder / f"{name}.waves"
+    waves_path.unlink(missing_ok=True)
+    simulate(folder, name, fill("split_read.sp", fields | {"SCREEN": screen, "WAVES": waves_path.name, "STOP": f"{READ_STOP_NS}n"}))
+    waves = read_waves(waves_path)
+    times = waves["time"]
+    clock = crossing(times, waves["v(xrp.clk)"], vdd / 2)
+    strobe = crossing(times, waves["v(sae)"], vdd / 2, after=clock)
+    split = split_at_crossing(times, waves["v(sae)"], waves["v(sblb)"], waves["v(sbl)"], vdd / 2)
+    output = crossing(times, waves["v(q)"], vdd / 2, rising=False, after=clock)
+    return split, strobe - clock, output - clock
+
+
+def offset(folder, fields, header, process, seed):
+    (folder / f"offset{seed}.h.spice").write_text(mismatch_header(header, process, seed))
+    text = fill("split_offset.sp", fields | {"HEADER": f"offset{seed}.h.spice", "RANGE": SEARCH_RANGE_V, "STEPS": SEARCH_STEPS})
+    return flip_point(trials_of(simulate(folder, f"offset{seed}", text)))
+
+
+def main():
+    environment = os.environ
+    folder = Path(environment["SIGNOFF_DIR"])
+    vdd, process = float(environment["SIGNOFF_VDD"]), environment["SIGNOFF_PROCESS"]
+    header = Path(environment["SIGNOFF_HEADER"])
+    fields = {"HEADER": header, "NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": ROOT,
+              "STDCELL": Path(environment["PDK_ROOT"], STDCELL)}
+
+    split, sae, access = read(folder, fields, 0, vdd)
+    split_screen, sae_screen, _ = read(folder, fields, 1, vdd)
+    offsets = [offset(folder, fields, header.read_text(), process, seed) for seed in range(1, DRAWS + 1)]
+    offset_sigma = sigma(offsets, MINIMUM_SIGMA_MV * 1e-3)
+
+    # split at the sense-amplifier inputs, SBLB - SBL, at the 50% point of SAE
+    print(f"split_mv = {split * 1e3:.3f}")
+    print(f"split_screen_mv = {split_screen * 1e3:.3f}")
+    print(f"offset_sigma_mv = {offset_sigma * 1e3:.3f}")
+    print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.3f}")
+    print(f"split_ratio = {split / offset_sigma:.3f}")
+    print(f"split_ratio_screen = {split_screen / offset_sigma:.3f}")
+    print(f"t_clk_sae_ns = {sae * 1e9:.4f}")
+    print(f"t_clk_sae_screen_ns = {sae_screen * 1e9:.4f}")
+    print(f"t_clk_q_ns = {access * 1e9:.4f}")
+    print(f"draws = {len(offsets)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, OSError) as error:
+        print(f"split: {error}", file=sys.stderr)
+        sys.exit(1)
