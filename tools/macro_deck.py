@@ -21,7 +21,8 @@ WORDS_PER_PART = 8
 
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 10.0
-STEP_PS = 10
+STEP_PS = 20
+MAX_STEP_PS = 200
 EDGE_PS = 100
 SAMPLE_BEFORE_NS = 0.1
 HAZARD_WINDOW_NS = 1.0
@@ -262,14 +263,17 @@ def plain_preset(row, column):
 def options(stop_ns):
     return [
         "* simulation",
-        ".option method=gear",
-        f".tran {STEP_PS}p {stop_ns:.1f}n uic",
+        "* The output step sets the checks' time grid. The internal step is",
+        "* capped well above it, because ngspice otherwise caps it at the output",
+        "* step and a whole-macro run takes ten times longer.",
+        ".option method=gear klu",
+        f".tran {STEP_PS}p {stop_ns:.1f}n 0 {MAX_STEP_PS}p uic",
         "",
     ]
 
 
 def saves(extra=()):
-    names = ["v(CLK)", "v(partno)"] + [f"v(Q{bit})" for bit in range(BITS)]
+    names = ["v(CLK)", "v(vdd)", "v(partno)"] + [f"v(Q{bit})" for bit in range(BITS)]
     names += list(extra)
     lines = ["* saved nodes"]
     for start in range(0, len(names), 8):
