@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GENERATED := netlist/column.spice netlist/slice.spice netlist/figmar.spice \
-             benches/macro.sp benches/access.sp benches/leakage.sp
+             benches/macro.sp benches/macro_screen.sp benches/access.sp \
+             benches/leakage.sp
 
 .PHONY: all netlists macro test signoff check pending clean
 
@@ -22,7 +23,7 @@ netlists: $(GENERATED)
 netlist/column.spice netlist/slice.spice netlist/figmar.spice &: tools/levels.py
 	$(PYTHON) tools/levels.py
 
-benches/macro.sp benches/access.sp benches/leakage.sp &: tools/macro_deck.py
+benches/macro.sp benches/macro_screen.sp benches/access.sp benches/leakage.sp &: tools/macro_deck.py
 	$(PYTHON) tools/macro_deck.py
 
 # ----------------------------------------------------------------------------

@@ -105,10 +105,11 @@ and the run that shows the fix. Rows marked open are on ``signoff/pending``.
        FF, so crossed or missing data wires at the top level (slice 5 on D3,
        Q3 and Q5 swapped) pass every read.
      - false pass
-     - Part 0 of the macro bench also writes and reads back AA, CC and F0,
-       which give every bit its own three-bit code, and counts their errors
-       in ``bit_errors``.
-     - ``macro`` bench, part 0, every corner (``function``).
+     - Every part of the macro bench also writes and reads back AA, CC and
+       F0 (words 4, 5 and 6 of the part), which give every bit its own
+       three-bit code, and counts their errors in ``bit_errors``.
+     - ``macro`` bench, every part and corner (``function_typical``,
+       ``function``, ``low_voltage``, ``function_screen``).
    * - S2
      - CLK reaches the registers through the clock buffer in ``ctrl`` while
        A, D, CE and WE arrive directly, so the macro needs hold time at its

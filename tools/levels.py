@@ -81,23 +81,25 @@ def figmar():
     lines.append(f".subckt figmar CLK CE WE A4 A3 A2 A1 A0 {data}")
     lines.append(f"+ {outs} SCREEN VDD VDDA VSS")
     lines += ["", "* control",
-              "Xctrl CLK ce we a0 sae clki clkd preb wlen wsel0 wsel1 s0 s0b s1 s1b qen",
+              "Xctrl CLK ce_q we_q a0_q sae clki clkd preb wlen wsel0 wsel1 s0 s0b s1 s1b qen",
               "+ VDD VSS ctrl",
               "Xsae clkd SCREEN sae VDD VSS saechain",
-              "", "* input registers"]
+              "", "* input registers",
+              "* ngspice folds case, so the register outputs carry a suffix and never",
+              "* merge with their own pins."]
     for pin in ["CE", "WE", "A4", "A3", "A2", "A1", "A0"] + \
                [f"D{bit}" for bit in reversed(range(BITS))]:
         net = pin.lower()
-        lines.append(f"Xr{net} {pin} clki {net} {net}b VDD VSS dff")
+        lines.append(f"Xr{net} {pin} clki {net}_q {net}_qb VDD VSS dff")
     lines += ["", "* row decoder and wordline drivers",
-              "Xdec a4 a3 a2 a1 a4b a3b a2b a1b wlen "
+              "Xdec a4_q a3_q a2_q a1_q a4_qb a3_qb a2_qb a1_qb wlen "
               + " ".join(f"wlb{row}" for row in range(ROWS)) + " VDD VSS rowdec"]
     for row in range(ROWS):
         lines.append(f"Xwl{row} wlb{row} wl{row} VDD VSS wldrv")
     lines += ["", "* slices, bit i in columns 2i and 2i+1"]
     for bit in range(BITS):
         lines.append(f"Xbit{bit} {wordlines('wl')} preb wsel0 wsel1 s0 s0b s1 s1b")
-        lines.append(f"+ sae qen d{bit} Q{bit} VDD VDDA VSS slice")
+        lines.append(f"+ sae qen d{bit}_q Q{bit} VDD VDDA VSS slice")
     lines += ["", "* top-level wire",
               "CWCLKI clki VSS 10f $ 15 registers along the slice edge",
               "CWCLKD clkd VSS 4f",

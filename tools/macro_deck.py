@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # macro_deck.py    types out the whole-macro benches
 # ----------------------------------------------------------------------------
-"""Writes benches/macro.sp, benches/access.sp and benches/leakage.sp.
+"""Writes benches/macro.sp, macro_screen.sp, access.sp and leakage.sp.
 
 Every deck holds the whole macro, fed through kit buffers. The stimulus of
 the macro bench is the same in each part except for A4 and A3, which hold
@@ -22,7 +22,7 @@ WORDS_PER_PART = 8
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 10.0
 STEP_PS = 20
-MAX_STEP_PS = 200
+MAX_STEP_PS = 100
 EDGE_PS = 100
 SAMPLE_BEFORE_NS = 0.1
 HAZARD_WINDOW_NS = 1.0
@@ -136,8 +136,6 @@ def includes():
     return [".include $ROOT/netlist/column.spice",
             ".include $ROOT/netlist/slice.spice",
             ".include $ROOT/netlist/figmar.spice",
-            "",
-            ".param part=0 screen=0",
             ""]
 
 
@@ -149,7 +147,6 @@ def supplies():
         "VVDD  vdd  0 {vdd}",
         "VVDDA vdda 0 {vdd}",
         "VVIN  vin  0 {vdd}",
-        "Vpart partno 0 {part}",
         "",
     ]
 
@@ -203,7 +200,7 @@ def pin_levels(cycle):
     return values
 
 
-def stimulus(cycles, fixed=None):
+def stimulus(cycles, fixed=None, screen=0):
     """Kit buffers on every pin. Inputs move at each CLK fall."""
     fixed = fixed or {}
     lines = ["* clock, 100 MHz, through a kit buffer",
@@ -224,7 +221,7 @@ def stimulus(cycles, fixed=None):
         lines.append(f"XB{pin} {pin} {pin.lower()}s vin 0 sg13g2_buf_2")
     lines += ["",
               "* screen pin, static",
-              "VSCREEN screens 0 {screen*vdd}",
+              f"VSCREEN screens 0 {level(screen)}",
               "XBSCREEN SCREEN screens vin 0 sg13g2_buf_1",
               ""]
     return lines
@@ -265,15 +262,16 @@ def options(stop_ns):
         "* simulation",
         "* The output step sets the checks' time grid. The internal step is",
         "* capped well above it, because ngspice otherwise caps it at the output",
-        "* step and a whole-macro run takes ten times longer.",
-        ".option method=gear klu",
+        "* step and a whole-macro run takes ten times longer. At 200 ps a run at",
+        "* 0.95 V stopped on a too-small timestep in the clock buffer.",
+        ".option method=trap klu",
         f".tran {STEP_PS}p {stop_ns:.1f}n 0 {MAX_STEP_PS}p uic",
         "",
     ]
 
 
 def saves(extra=()):
-    names = ["v(CLK)", "v(vdd)", "v(partno)"] + [f"v(Q{bit})" for bit in range(BITS)]
+    names = ["v(CLK)", "v(vdd)"] + [f"v(Q{bit})" for bit in range(BITS)]
     names += list(extra)
     lines = ["* saved nodes"]
     for start in range(0, len(names), 8):
@@ -314,11 +312,12 @@ def hazard_checks(cycles, part):
     """Peaks of wordlines and write selects that must stay closed."""
     rows = range(WORDS_PER_PART // 2 * part, WORDS_PER_PART // 2 * (part + 1))
     stop_index = index_of(edge_ns(len(cycles)))
+    first = index_of(FIRST_EDGE_NS)
     lines = [f"if part_found eq {part}"]
     for row in range(ROWS):
         if row in rows:
             continue
-        lines.append(f"let peak = vecmax(v(xm.wl{row}))")
+        lines.append(f"let peak = vecmax(v(xm.wl{row})[{first},{stop_index}])")
         lines.append("let wl_peak = (peak gt wl_peak) * peak + (peak le wl_peak) * wl_peak")
     for index, cycle in enumerate(cycles):
         start = index_of(edge_ns(index))
@@ -367,35 +366,43 @@ def write_floor_checks(cycles):
     return lines
 
 
-def macro_deck():
+def macro_deck(screen=0):
     cycles = macro_cycles()
     stop_ns = edge_ns(len(cycles))
     window = [index for index, cycle in enumerate(cycles) if cycle.label == "power"]
     power_from = edge_ns(window[0])
     power_to = edge_ns(window[-1] + 1)
 
-    lines = ["figmar whole-macro bench, 100 MHz, one part of eight words", ""]
-    lines += banner("macro.sp", "whole macro, pattern, power and hazards")
+    if screen:
+        lines = ["figmar whole-macro bench with SCREEN high, one part of eight words", ""]
+        lines += banner("macro_screen.sp", "whole macro on the early sense tap")
+    else:
+        lines = ["figmar whole-macro bench, 100 MHz, one part of eight words", ""]
+        lines += banner("macro.sp", "whole macro, pattern, power and hazards")
     lines += includes()
     lines += cell_map_comment()
     lines += sequence_comment(cycles, "* Sequence, words within the part (add 8 * part for the address)")
     lines += supplies()
     lines += macro_instance()
+    lines += ["* The part number comes from the run's own .param part, which a",
+              "* default here would override, so the deck defines none.",
+              "Vpart partno 0 {part}", ""]
     lines += stimulus(cycles, fixed={"A4": "{vdd*floor(part/2)}",
-                                     "A3": "{vdd*(part-2*floor(part/2))}"})
+                                     "A3": "{vdd*(part-2*floor(part/2))}"}, screen=screen)
     lines += presets(part_preset)
     wl = [f"v(xm.wl{row})" for row in range(ROWS)]
     bitlines = [f"v(xm.xbit0.{side}{column})" for side in ("bl", "blb") for column in (0, 1)]
-    lines += saves(wl + ["v(xm.wsel0)", "v(xm.wsel1)"] + bitlines + ["i(VVDD)", "i(VVDDA)"])
+    lines += saves(["v(partno)"] + wl + ["v(xm.wsel0)", "v(xm.wsel1)"] + bitlines
+                   + ["i(VVDD)", "i(VVDDA)"])
     lines += options(stop_ns)
 
     lines += [".control",
               "run",
+              "linearize",
               f"meas tran supply find v(vdd) at={FIRST_EDGE_NS / 2}n",
               f"meas tran pwr_vdd avg i(VVDD) from={power_from}n to={power_to}n",
               f"meas tran pwr_vdda avg i(VVDDA) from={power_from}n to={power_to}n",
               "let power_uw = -1e6 * supply * (pwr_vdd + pwr_vdda)",
-              "linearize",
               "let thr = supply / 2",
               "let part_found = floor(v(partno)[0] + 0.5)",
               "let bit_errors = 0",
@@ -509,7 +516,8 @@ def leakage_deck():
 
 
 def main():
-    for name, lines in (("macro", macro_deck()), ("access", access_deck()),
+    for name, lines in (("macro", macro_deck()), ("macro_screen", macro_deck(screen=1)),
+                        ("access", access_deck()),
                         ("leakage", leakage_deck())):
         (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines))
 
