@@ -55,11 +55,37 @@ committed beside their output.
 
 ## 2. Results
 
-The figures below come from the schematic with estimated wire loads. No block is drawn yet.
-Each names the run that made it, which is `signoff sim signoff/figmar.toml BENCH --corner C`
-for a single bench. The limits are the specification's.
+The table below holds one figure for each row of the specification and of the project, from
+the schematic with estimated wire loads. No block is drawn yet. A figure from `signoff sim`
+names the bench and corner of that command (`signoff sim signoff/figmar.toml BENCH --corner C`),
+and a figure from `signoff run` is the worst over the row's corners.
 
-RESULTS_TABLE
+| Row               | Limit          | Figure                                   | Run                                   |
+|-------------------|----------------|------------------------------------------|---------------------------------------|
+| function_typical  | 0 bit errors   | 0 (parts 0 and 3)                        | sim macro, tt, part 0 and part 3      |
+| function          | 0 bit errors   | 0 (part 3 at ss and ff)                  | sim macro, ss and ff, part 3          |
+| low_voltage       | 0 bit errors   | 0 (part 3, 0.95 V, 0 C), stretch row     | sim macro, ss, part 3                 |
+| function_screen   | 0 bit errors   | 0 (part 0, SCREEN high)                  | sim macro_screen, tt and ss           |
+| access_time       | at most 3.5 ns | 2.93 ns (0 C), 3.08 ns (100 C)           | sim access, ss                        |
+| read_snm          | at least 60 mV | 93.2 mV, mean - 3 sigma of 100 samples   | sim rsnm, ff, 1.08 V                  |
+| write_margin      | at least 120 mV| 270.7 mV, mean - 3 sigma of 100 samples  | sim wm, ss, 0 C                       |
+| split_ratio       | at least 6     | 88.7 (0 C), 94.4 (100 C)                 | sim split, tt                         |
+| lumped_vs_full    | at most 5 %    | 0.073 %                                  | sim column, tt                        |
+| standby_leakage   | at most 1 uA   | 0.640 uA                                 | sim leakage, ff                       |
+| power             | at most 300 uW | 234.9 uW (part 0), 236.5 uW (part 3)     | sim macro, tt                         |
+| hazard_wordline   | at most 0.1 V  | 7.7 mV (tt), 11.6 mV (ff)                | sim macro, tt part 0, ff part 3       |
+| hazard_wsel       | at most 0.1 V  | 28.7 mV (tt), 34.2 mV (ff)               | sim macro, tt part 0, ff part 3       |
+| model_access      | at most 10 %   | not built yet                            | none                                  |
+| bit_failure       | below 1e-6     | not built yet, stretch row               | none                                  |
+| march             | pass           | not built yet                            | none                                  |
+| controller rows   | see the limits | not built yet                            | none                                  |
+
+The read access at tt is 1.89 ns at 0 C and 2.07 ns at 100 C (sim access, tt). The split bench
+gives an offset sigma of 9.4 mV at tt, and the screen tap leaves 69% of the normal split. Sense
+enable fires 1.34 ns after CLK at tt, 0 C, by which time the bitline has split by 836 mV, far
+more than the eight offset sigma that the chain is meant to wait for. The chain is left long in
+this first cut, which costs access time and bitline power, and is to be shortened once the
+corners are closed.
 
 Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
@@ -84,4 +110,11 @@ make check
 
 ## 4. Simulation cost
 
-MACRO_COST
+The whole-macro benches are the longest runs. One part of the macro bench (45 cycles of 10 ns,
+2,701 MOS devices) took 985 to 1,082 s of CPU time on one core, at tt, ss and ff and at
+0.95 V (sim macro, seven runs at once on eight cores). The macro benches therefore carry
+minutes = 45. The full sign-off runs 18 of them: four parts at each of the three corners and at
+0.95 V, and the SCREEN deck at ss and ff.
+
+The decks use trapezoidal integration with KLU and a 100 ps cap on the internal step. The
+reasons are in doc/failures.rst.
