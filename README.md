@@ -56,34 +56,45 @@ committed beside their output.
 ## 2. Results
 
 The table below holds one figure for each row of the specification and of the project, from
-the schematic with estimated wire loads. No block is drawn yet. A figure from `signoff sim`
-names the bench and corner of that command (`signoff sim signoff/figmar.toml BENCH --corner C`),
-and a figure from `signoff run` is the worst over the row's corners.
+the schematic with estimated wire loads. No block is drawn yet. Each figure is the worst over
+the row's corners and parameters in the whole sign-off run (`signoff run signoff/figmar.toml`,
+as CI runs it), which ended with every row met except those on signoff/pending.
 
-| Row               | Limit          | Figure                                   | Run                                   |
-|-------------------|----------------|------------------------------------------|---------------------------------------|
-| function_typical  | 0 bit errors   | 0 (parts 0 and 3)                        | sim macro, tt, part 0 and part 3      |
-| function          | 0 bit errors   | 0 (part 3 at ss and ff)                  | sim macro, ss and ff, part 3          |
-| low_voltage       | 0 bit errors   | 0 (part 3, 0.95 V, 0 C), stretch row     | sim macro, ss, part 3                 |
-| function_screen   | 0 bit errors   | 0 (part 0, SCREEN high)                  | sim macro_screen, tt and ss           |
-| access_time       | at most 3.5 ns | 2.93 ns (0 C), 3.08 ns (100 C)           | sim access, ss                        |
-| read_snm          | at least 60 mV | 93.2 mV, mean - 3 sigma of 100 samples   | sim rsnm, ff, 1.08 V                  |
-| write_margin      | at least 120 mV| 270.7 mV, mean - 3 sigma of 100 samples  | sim wm, ss, 0 C                       |
-| split_ratio       | at least 6     | 88.7 (0 C), 94.4 (100 C)                 | sim split, tt                         |
-| lumped_vs_full    | at most 5 %    | 0.073 %                                  | sim column, tt                        |
-| standby_leakage   | at most 1 uA   | 0.640 uA                                 | sim leakage, ff                       |
-| power             | at most 300 uW | 234.9 uW (part 0), 236.5 uW (part 3)     | sim macro, tt                         |
-| hazard_wordline   | at most 0.1 V  | 7.7 mV (tt), 11.6 mV (ff)                | sim macro, tt part 0, ff part 3       |
-| hazard_wsel       | at most 0.1 V  | 28.7 mV (tt), 34.2 mV (ff)               | sim macro, tt part 0, ff part 3       |
-| model_access      | at most 10 %   | not built yet                            | none                                  |
-| bit_failure       | below 1e-6     | not built yet, stretch row               | none                                  |
-| march             | pass           | not built yet                            | none                                  |
-| controller rows   | see the limits | not built yet                            | none                                  |
+| Row               | Limit           | Worst figure        | Corners of the row                       |
+|-------------------|-----------------|---------------------|------------------------------------------|
+| function_typical  | 0 bit errors    | 0                   | tt, parts 0 to 3                         |
+| function          | 0 bit errors    | 0                   | tt, ss, ff, parts 0 to 3                 |
+| low_voltage       | 0 bit errors    | 0 (stretch row)     | ss, 0.95 V, 0 C, parts 0 to 3            |
+| function_screen   | 0 bit errors    | 0                   | ss, ff, part 0, SCREEN high              |
+| access_time       | at most 3.5 ns  | 3.076 ns            | ss, 0 C and 100 C                        |
+| read_snm          | at least 60 mV  | 93.19 mV            | ff, 1.08 V, mean - 3 sigma of 100 samples|
+| write_margin      | at least 120 mV | 270.68 mV           | ss, 0 C, mean - 3 sigma of 100 samples   |
+| split_ratio       | at least 6      | 71.78               | tt, ss, ff, 0 C and 100 C                |
+| lumped_vs_full    | at most 5 %     | 0.073 %             | tt                                       |
+| standby_leakage   | at most 1 uA    | 0.640 uA            | ff                                       |
+| power             | at most 300 uW  | 234.9 uW            | tt, parts 0 to 3                         |
+| hazard_wordline   | at most 0.1 V   | 11.6 mV             | tt, ss, ff, parts 0 to 3                 |
+| hazard_wsel       | at most 0.1 V   | 34.3 mV             | tt, ss, ff, parts 0 to 3                 |
+| model_access      | at most 10 %    | not built yet       |                                          |
+| bit_failure       | below 1e-6      | not built yet (stretch row) |                                  |
+| march             | pass            | not built yet       |                                          |
+| controller rows   | see the limits  | not built yet       |                                          |
 
-The read access at tt is 1.89 ns at 0 C and 2.07 ns at 100 C (sim access, tt). The split bench
-gives an offset sigma of 9.4 mV at tt, and the screen tap leaves 69% of the normal split. Sense
-enable fires 1.34 ns after CLK at tt, 0 C, by which time the bitline has split by 836 mV, far
-more than the eight offset sigma that the chain is meant to wait for. The chain is left long in
+The same run gives the figures below for the split bench, from its command log at each corner.
+The screen tap leaves 60 to 69% of the normal split.
+
+| Corner, temperature | Split at SAE | Screen split | Offset sigma | Split ratio | CLK to SAE | CLK to Q |
+|---------------------|--------------|--------------|--------------|-------------|------------|----------|
+| tt, 0 C             | 836 mV       | 578 mV       | 9.42 mV      | 88.7        | 1.34 ns    | 1.82 ns  |
+| tt, 100 C           | 891 mV       | 597 mV       | 9.44 mV      | 94.4        | 1.45 ns    | 1.99 ns  |
+| ss, 0 C             | 667 mV       | 402 mV       | 9.30 mV      | 71.8        | 2.07 ns    | 2.83 ns  |
+| ss, 100 C           | 702 mV       | 474 mV       | 9.25 mV      | 75.9        | 2.16 ns    | 2.97 ns  |
+| ff, 0 C             | 969 mV       | 650 mV       | 9.68 mV      | 100.1       | 0.95 ns    | 1.29 ns  |
+| ff, 100 C           | 1008 mV      | 683 mV       | 9.80 mV      | 102.9       | 1.06 ns    | 1.45 ns  |
+
+The read access at tt is 1.89 ns at 0 C and 2.07 ns at 100 C (`signoff sim` of the access
+bench at tt, schematic). Sense enable fires when the bitline has split by 0.67 to 1.0 V, far more
+than the eight offset sigma that the chain is meant to wait for. The chain is left long in
 this first cut, which costs access time and bitline power, and is to be shortened once the
 corners are closed.
 
@@ -95,7 +106,9 @@ The project needs the `signoff` command of this machine, ngspice 45 with KLU, Py
 numpy, make and the IHP SG13G2 kit under $PDK_ROOT. Only a `signoff run` that ends in
 SIGNOFF PASS is signed off. A `signoff sim` run is a design aid and is not a sign-off.
 
-The main job simulates the whole macro at typical, all four parts, and prints its figures:
+The main job simulates the whole macro at typical, all four parts, and prints its figures.
+`signoff sim` moves every row to the corner it is given, so the four 0.95 V parts run at tt
+as well:
 
 ```
 make macro
@@ -115,6 +128,10 @@ The whole-macro benches are the longest runs. One part of the macro bench (45 cy
 0.95 V (sim macro, seven runs at once on eight cores). The macro benches therefore carry
 minutes = 45. The full sign-off runs 18 of them: four parts at each of the three corners and at
 0.95 V, and the SCREEN deck at ss and ff.
+
+The whole of .ci/run took 51 min of wall time and 348 min of CPU time on eight cores, in a clean
+clone with an empty HOME. The 16 macro runs fill two waves of about 18 min, and the two SCREEN
+runs a third.
 
 The decks use trapezoidal integration with KLU and a 100 ps cap on the internal step. The
 reasons are in doc/failures.rst.
