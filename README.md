@@ -129,9 +129,10 @@ The whole-macro benches are the longest runs. One part of the macro bench (45 cy
 minutes = 45. The full sign-off runs 18 of them: four parts at each of the three corners and at
 0.95 V, and the SCREEN deck at ss and ff.
 
-The whole of .ci/run took 51 min of wall time and 348 min of CPU time on eight cores, in a clean
-clone with an empty HOME. The 16 macro runs fill two waves of about 18 min, and the two SCREEN
-runs a third.
+The whole of .ci/run took 49 min 25 s of wall time and 328 min of user CPU time on eight cores,
+in a clean clone with an empty HOME. An earlier run, before the stretch row bit_failure left
+signoff/pending, took 51 min and 348 min; both gave the figures of section 2. The 16 macro runs
+fill two waves of about 18 min, and the two SCREEN runs a third.
 
 The decks use trapezoidal integration with KLU and a 100 ps cap on the internal step. The
 reasons are in doc/failures.rst.
