@@ -37,7 +37,9 @@ write of FF. The top level named each register output after its pin in
 lower case (pin ``WE``, output ``we``). ngspice folds case, so every
 register drove its own input pin against the bench's kit buffer, and the
 macro ran with no input registers at all. The outputs are now ``we_q`` and
-``we_qb`` and the like, and tools/levels.py says why.
+``we_qb`` and the like. tools/levels.py now stops with an error when two
+spellings of one net differ only in case, and tests/test_levels.py holds
+that check to the original naming.
 
 4. Deck defaults override the run's parameters
 ==============================================

@@ -107,9 +107,47 @@ def figmar():
     return lines
 
 
+def statements(lines):
+    """Netlist lines with comments dropped and continuations joined."""
+    joined = []
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == "+" and joined:
+            joined[-1] += words[1:]
+        else:
+            joined.append(words)
+    return joined
+
+
+def check_case(lines):
+    """Raises if two spellings of one net differ only in case.
+
+    ngspice folds case, so such nets are one node, as a register output
+    named after its own pin once was.
+    """
+    spelling = {}
+    for words in statements(lines):
+        kind = words[0].lower()
+        if kind == ".subckt":
+            names = words[2:]
+        elif kind.startswith("x"):
+            names = words[1:-1]
+        elif kind.startswith("c"):
+            names = words[1:3]
+        else:
+            continue
+        for net in names:
+            seen = spelling.setdefault(net.lower(), net)
+            if seen != net:
+                raise ValueError(f"nets {seen} and {net} differ only in case")
+
+
 def main():
     for name, lines in (("column", column()), ("slice", slice_()),
                         ("figmar", figmar())):
+        check_case(lines)
         (ROOT / "netlist" / f"{name}.spice").write_text("\n".join(lines))
 
 

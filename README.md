@@ -60,25 +60,25 @@ the schematic with estimated wire loads. No block is drawn yet. Each figure is t
 the row's corners and parameters in the whole sign-off run (`signoff run signoff/figmar.toml`,
 as CI runs it), which ended with every row met except those on signoff/pending.
 
-| Row               | Limit           | Worst figure        | Corners of the row                       |
-|-------------------|-----------------|---------------------|------------------------------------------|
-| function_typical  | 0 bit errors    | 0                   | tt, parts 0 to 3                         |
-| function          | 0 bit errors    | 0                   | tt, ss, ff, parts 0 to 3                 |
-| low_voltage       | 0 bit errors    | 0 (stretch row)     | ss, 0.95 V, 0 C, parts 0 to 3            |
-| function_screen   | 0 bit errors    | 0                   | ss, ff, part 0, SCREEN high              |
-| access_time       | at most 3.5 ns  | 3.076 ns            | ss, 0 C and 100 C                        |
-| read_snm          | at least 60 mV  | 93.19 mV            | ff, 1.08 V, mean - 3 sigma of 100 samples|
-| write_margin      | at least 120 mV | 270.68 mV           | ss, 0 C, mean - 3 sigma of 100 samples   |
-| split_ratio       | at least 6      | 71.78               | tt, ss, ff, 0 C and 100 C                |
-| lumped_vs_full    | at most 5 %     | 0.073 %             | tt                                       |
-| standby_leakage   | at most 1 uA    | 0.640 uA            | ff                                       |
-| power             | at most 300 uW  | 234.9 uW            | tt, parts 0 to 3                         |
-| hazard_wordline   | at most 0.1 V   | 11.6 mV             | tt, ss, ff, parts 0 to 3                 |
-| hazard_wsel       | at most 0.1 V   | 34.3 mV             | tt, ss, ff, parts 0 to 3                 |
-| model_access      | at most 10 %    | not built yet       |                                          |
-| bit_failure       | below 1e-6      | not built yet (stretch row) |                                  |
-| march             | pass            | not built yet       |                                          |
-| controller rows   | see the limits  | not built yet       |                                          |
+| Row                 | Limit             | Worst figure                | Corners of the row                         | From                     |
+|---------------------|-------------------|-----------------------------|--------------------------------------------|--------------------------|
+| function_typical    | 0 bit errors      | 0                           | tt, parts 0 to 3                           | schematic, `signoff run` |
+| function            | 0 bit errors      | 0                           | tt, ss, ff, parts 0 to 3                   | schematic, `signoff run` |
+| low_voltage         | 0 bit errors      | 0 (stretch row)             | ss, 0.95 V, 0 C, parts 0 to 3              | schematic, `signoff run` |
+| function_screen     | 0 bit errors      | 0                           | ss, ff, part 0, SCREEN high                | schematic, `signoff run` |
+| access_time         | at most 3.5 ns    | 3.076 ns                    | ss, 0 C and 100 C                          | schematic, `signoff run` |
+| read_snm            | at least 60 mV    | 93.19 mV                    | ff, 1.08 V, mean - 3 sigma of 100 samples  | schematic, `signoff run` |
+| write_margin        | at least 120 mV   | 270.68 mV                   | ss, 0 C, mean - 3 sigma of 100 samples     | schematic, `signoff run` |
+| split_ratio         | at least 6        | 71.78                       | tt, ss, ff, 0 C and 100 C                  | schematic, `signoff run` |
+| lumped_vs_full      | at most 5 %       | 0.073 %                     | tt                                         | schematic, `signoff run` |
+| standby_leakage     | at most 1 uA      | 0.640 uA                    | ff                                         | schematic, `signoff run` |
+| power               | at most 300 uW    | 234.9 uW                    | tt, parts 0 to 3                           | schematic, `signoff run` |
+| hazard_wordline     | at most 0.1 V     | 11.6 mV                     | tt, ss, ff, parts 0 to 3                   | schematic, `signoff run` |
+| hazard_wsel         | at most 0.1 V     | 34.3 mV                     | tt, ss, ff, parts 0 to 3                   | schematic, `signoff run` |
+| model_access        | at most 10 %      | not built yet               |                                            | not built                |
+| bit_failure         | below 1e-6        | not built yet (stretch row) |                                            | not built                |
+| march               | pass              | not built yet               |                                            | not built                |
+| controller rows     | see the limits    | not built yet               |                                            | not built                |
 
 The same run gives the figures below for the split bench, from its command log at each corner.
 The screen tap leaves 60 to 69% of the normal split.
@@ -132,7 +132,8 @@ minutes = 45. The full sign-off runs 18 of them: four parts at each of the three
 The whole of .ci/run took 49 min 25 s of wall time and 328 min of user CPU time on eight cores,
 in a clean clone with an empty HOME. An earlier run, before the stretch row bit_failure left
 signoff/pending, took 51 min and 348 min; both gave the figures of section 2. The 16 macro runs
-fill two waves of about 18 min, and the two SCREEN runs a third.
+fill two waves of about 18 min, and the two SCREEN runs a third. That is above the 30 min that
+CI aims at, so ci_time stands on signoff/pending.
 
 The decks use trapezoidal integration with KLU and a 100 ps cap on the internal step. The
 reasons are in doc/failures.rst.
