@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-GENERATED := netlist/column.spice netlist/slice.spice netlist/figmar.spice \
+GENERATED := netlist/slice.spice netlist/bit.spice netlist/figmar.spice \
              benches/macro.sp benches/macro_screen.sp benches/access.sp \
              benches/leakage.sp
 
@@ -20,7 +20,7 @@ all: netlists
 
 netlists: $(GENERATED)
 
-netlist/column.spice netlist/slice.spice netlist/figmar.spice &: tools/levels.py
+netlist/slice.spice netlist/bit.spice netlist/figmar.spice &: tools/levels.py
 	$(PYTHON) tools/levels.py
 
 benches/macro.sp benches/macro_screen.sp benches/access.sp benches/leakage.sp &: tools/macro_deck.py

@@ -14,9 +14,14 @@ XPLB SBLB SBL  VDD  VDD sg13_lv_pmos w=0.60u l=0.15u $ restores the high side, s
 XNT tail SAE VSS VSS sg13_lv_nmos w=2.00u l=0.13u $ fires the latch, 1.25x the pair
 
 * precharge, low phase only
-XPPR  SBL  PREB VDD  VDD sg13_lv_pmos w=0.40u l=0.13u $ resets a full-swing latch inside the low phase
-XPPRB SBLB PREB VDD  VDD sg13_lv_pmos w=0.40u l=0.13u $ resets a full-swing latch inside the low phase
-XPEQ  SBL  PREB SBLB VDD sg13_lv_pmos w=0.40u l=0.13u $ equaliser
+* Every precharge path also passes a device on SAE, so the reset waits for
+* SAE to fall and never fights the latched state, whichever of PREB and SAE
+* falls first.
+XPSH  prail SAE  VDD  VDD sg13_lv_pmos w=0.80u l=0.13u $ header, feeds both precharge devices
+XPPR  SBL   PREB prail VDD sg13_lv_pmos w=0.40u l=0.13u $ resets a full-swing latch inside the low phase
+XPPRB SBLB  PREB prail VDD sg13_lv_pmos w=0.40u l=0.13u $ resets a full-swing latch inside the low phase
+XPEQ  SBL   PREB eqm  VDD sg13_lv_pmos w=0.40u l=0.13u $ equaliser, 2-stack
+XPEQS eqm   SAE  SBLB VDD sg13_lv_pmos w=0.40u l=0.13u $ equaliser, 2-stack
 
 * outputs, SO high when SBL above SBLB
 * The first inverter switches low, near 0.4 V, so the common-mode dip of the

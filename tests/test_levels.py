@@ -14,7 +14,7 @@ SPEC.loader.exec_module(levels)
 
 
 def test_generated_levels_pass():
-    for lines in (levels.column(), levels.slice_(), levels.figmar()):
+    for lines in (levels.slice_(), levels.bit(), levels.figmar()):
         levels.check_case(lines)
 
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# levels.py    types out the column, slice and figmar netlists
+# levels.py    types out the slice, bit and figmar netlists
 # ----------------------------------------------------------------------------
-"""Writes netlist/column.spice, netlist/slice.spice and netlist/figmar.spice."""
+"""Writes netlist/slice.spice, netlist/bit.spice and netlist/figmar.spice."""
 
 from pathlib import Path
 
@@ -10,10 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 ROWS = 16
 BITS = 8
 
-# estimated wire, 0.2 fF/um over a 3.0 um by 2.5 um cell
+# estimated wire of the schematic blocks beside the slice, 0.2 fF/um
 FF_PER_UM = 0.2
 CELL_W_UM = 3.0
-CELL_H_UM = 2.5
 
 
 def fmt_ff(value):
@@ -30,47 +29,44 @@ def wordlines(prefix="WL"):
     return " ".join(f"{prefix}{row}" for row in range(ROWS))
 
 
-def column():
-    lines = banner("column.spice", "16-cell bitline column")
-    lines.append(f".subckt column BL BLB {wordlines()} VDDA VSS")
-    lines.append("")
-    lines.append("* cells")
-    for row in range(ROWS):
-        lines.append(f"Xcell{row} BL BLB WL{row} q{row} qb{row} VDDA VSS bitcell")
-    wire = FF_PER_UM * CELL_H_UM * ROWS
-    lines += ["", f"* bitline wire, {CELL_H_UM * ROWS:.0f} um",
-              f"CWBL  BL  VSS {fmt_ff(wire)}",
-              f"CWBLB BLB VSS {fmt_ff(wire)}",
-              "", ".ends column", ""]
-    return lines
-
-
 def slice_():
-    width = 2 * CELL_W_UM
-    wire = fmt_ff(FF_PER_UM * width)
-    lines = banner("slice.spice", "one bit, two columns and the read path")
+    """The drawn core of one bit. Its wires come from the extraction."""
+    lines = banner("slice.spice", "two columns, precharge, write drivers and sense")
     lines.append(f".subckt slice {wordlines()} PREB WSEL0 WSEL1 S0 S0B S1 S1B")
-    lines.append("+ SAE QEN DI Q VDD VDDA VSS")
-    lines += ["", "* columns"]
+    lines.append("+ SAE DW DWB SO SOB VDD VDDA VSS")
     for col in range(2):
-        lines.append(f"Xcol{col} bl{col} blb{col} {wordlines()} VDDA VSS column")
+        lines += ["", f"* column {col}"]
+        for row in range(ROWS):
+            lines.append(f"Xc{col}r{row} bl{col} blb{col} WL{row} q{col}_{row} qb{col}_{row} "
+                         "VDDA VSS bitcell")
     lines += ["", "* precharge and write drivers"]
     for col in range(2):
         lines.append(f"Xpre{col} bl{col} blb{col} PREB VDDA precharge")
     for col in range(2):
-        lines.append(f"Xwd{col} bl{col} blb{col} dw dwb WSEL{col} VSS wdrv")
+        lines.append(f"Xwd{col} bl{col} blb{col} DW DWB WSEL{col} VSS wdrv")
     lines += ["", "* read path",
               "Xmux bl0 blb0 bl1 blb1 S0 S0B S1 S1B sbl sblb VDD VSS colmux",
-              "Xsa sbl sblb SAE PREB so sob VDD VSS senseamp",
+              "Xsa sbl sblb SAE PREB SO SOB VDD VSS senseamp",
+              "", ".ends slice", ""]
+    return lines
+
+
+def bit():
+    """One bit: the drawn slice with its schematic data driver and output latch."""
+    wire = fmt_ff(FF_PER_UM * 2 * CELL_W_UM)
+    lines = banner("bit.spice", "one bit, slice with data in and out")
+    lines.append(f".subckt bit {wordlines()} PREB WSEL0 WSEL1 S0 S0B S1 S1B")
+    lines.append("+ SAE QEN DI Q VDD VDDA VSS")
+    lines += ["",
+              f"Xslice {wordlines()} PREB WSEL0 WSEL1 S0 S0B S1 S1B",
+              "+ SAE dw dwb so sob VDD VDDA VSS slice",
               "Xdout so sob QEN Q VDD VSS dout",
-              "", "* write data",
               "Xdin DI dw dwb VDD VSS datain",
-              "", f"* wire across the slice, {width:.0f} um"]
-    for net in [f"WL{row}" for row in range(ROWS)] + \
-               ["PREB", "WSEL0", "WSEL1", "S0", "S0B", "S1", "S1B", "SAE", "QEN",
-                "dw", "dwb", "sbl", "sblb", "so", "sob"]:
+              "",
+              f"* wire from the slice edge, {2 * CELL_W_UM:.0f} um"]
+    for net in ["dw", "dwb", "so", "sob"]:
         lines.append(f"CW{net} {net} VSS {wire}")
-    lines += ["", ".ends slice", ""]
+    lines += ["", ".ends bit", ""]
     return lines
 
 
@@ -96,10 +92,10 @@ def figmar():
               + " ".join(f"wlb{row}" for row in range(ROWS)) + " VDD VSS rowdec"]
     for row in range(ROWS):
         lines.append(f"Xwl{row} wlb{row} wl{row} VDD VSS wldrv")
-    lines += ["", "* slices, bit i in columns 2i and 2i+1"]
+    lines += ["", "* bits, bit i in columns 2i and 2i+1"]
     for bit in range(BITS):
         lines.append(f"Xbit{bit} {wordlines('wl')} preb wsel0 wsel1 s0 s0b s1 s1b")
-        lines.append(f"+ sae qen d{bit}_q Q{bit} VDD VDDA VSS slice")
+        lines.append(f"+ sae qen d{bit}_q Q{bit} VDD VDDA VSS bit")
     lines += ["", "* top-level wire",
               "CWCLKI clki VSS 10f $ 15 registers along the slice edge",
               "CWCLKD clkd VSS 4f",
@@ -145,8 +141,7 @@ def check_case(lines):
 
 
 def main():
-    for name, lines in (("column", column()), ("slice", slice_()),
-                        ("figmar", figmar())):
+    for name, lines in (("slice", slice_()), ("bit", bit()), ("figmar", figmar())):
         check_case(lines)
         (ROOT / "netlist" / f"{name}.spice").write_text("\n".join(lines))
 

@@ -56,7 +56,7 @@ def pattern_word(word):
 
 def cell_node(row, column, side="q"):
     bit, which = divmod(column, 2)
-    return f"xm.xbit{bit}.xcol{which}.{side}{row}"
+    return f"xm.xbit{bit}.xslice.{side}{which}_{row}"
 
 
 # ----------------------------------------------------------------------------
@@ -133,8 +133,7 @@ def banner(name, text):
 
 
 def includes():
-    return [".include $ROOT/netlist/column.spice",
-            ".include $ROOT/netlist/slice.spice",
+    return [".include $ROOT/netlist/bit.spice",
             ".include $ROOT/netlist/figmar.spice",
             ""]
 
@@ -359,7 +358,7 @@ def write_floor_checks(cycles):
         low_side = "bl" if (cycle.data & 1) == 0 else "blb"
         start = index_of(edge_ns(index))
         stop = index_of(edge_ns(index) + PERIOD_NS / 2)
-        lines.append(f"let floor_now = vecmin(v(xm.xbit0.{low_side}{column})[{start},{stop}])")
+        lines.append(f"let floor_now = vecmin(v(xm.xbit0.xslice.{low_side}{column})[{start},{stop}])")
         lines.append("let bl_floor = (floor_now gt bl_floor) * floor_now"
                      " + (floor_now le bl_floor) * bl_floor")
     lines.append("")
@@ -391,7 +390,7 @@ def macro_deck(screen=0):
                                      "A3": "{vdd*(part-2*floor(part/2))}"}, screen=screen)
     lines += presets(part_preset)
     wl = [f"v(xm.wl{row})" for row in range(ROWS)]
-    bitlines = [f"v(xm.xbit0.{side}{column})" for side in ("bl", "blb") for column in (0, 1)]
+    bitlines = [f"v(xm.xbit0.xslice.{side}{column})" for side in ("bl", "blb") for column in (0, 1)]
     lines += saves(["v(partno)"] + wl + ["v(xm.wsel0)", "v(xm.wsel1)"] + bitlines
                    + ["i(VVDD)", "i(VVDDA)"])
     lines += options(stop_ns)
