@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GENERATED := netlist/slice.spice netlist/bit.spice netlist/figmar.spice \
              benches/macro.sp benches/macro_screen.sp benches/access.sp \
-             benches/leakage.sp
+             benches/leakage.sp benches/power_up.sp
 
 .PHONY: all netlists macro test signoff check pending clean
 
@@ -23,8 +23,34 @@ netlists: $(GENERATED)
 netlist/slice.spice netlist/bit.spice netlist/figmar.spice &: tools/levels.py
 	$(PYTHON) tools/levels.py
 
-benches/macro.sp benches/macro_screen.sp benches/access.sp benches/leakage.sp &: tools/macro_deck.py
+benches/macro.sp benches/macro_screen.sp benches/access.sp benches/leakage.sp \
+benches/power_up.sp &: tools/macro_deck.py
 	$(PYTHON) tools/macro_deck.py
+
+# ----------------------------------------------------------------------------
+# Drawn slice and bitcell
+# ----------------------------------------------------------------------------
+
+MAGIC   ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/gds/bitcell.gds build/gds/slice.gds
+
+.PHONY: layout plot
+
+layout: $(LAYOUT)
+
+# signoff/slice.toml reads the drawn GDS.
+signoff: layout
+
+$(LAYOUT) &: layout/slice.tcl
+	mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl < /dev/null
+
+plot: doc/slice_layout.png
+
+doc/slice_layout.png: build/gds/slice.gds layout/plot.py
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/gds/slice.gds -rd png=$@
 
 # ----------------------------------------------------------------------------
 # Main job: the whole macro at typical

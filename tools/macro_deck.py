@@ -2,13 +2,14 @@
 # ----------------------------------------------------------------------------
 # macro_deck.py    types out the whole-macro benches
 # ----------------------------------------------------------------------------
-"""Writes benches/macro.sp, macro_screen.sp, access.sp and leakage.sp.
+"""Writes benches/macro.sp, macro_screen.sp, access.sp, leakage.sp and power_up.sp.
 
 Every deck holds the whole macro, fed through kit buffers. The stimulus of
 the macro bench is the same in each part except for A4 and A3, which hold
 the part number, so one deck serves all four parts through the parameter
 part. The cell presets and the wordline checks follow part through
-expressions and through one branch of the control script per part.
+expressions and through one branch of the control script per part. The
+power-up deck presets nothing and starts from zero volts.
 """
 
 from pathlib import Path
@@ -26,6 +27,7 @@ MAX_STEP_PS = 100
 EDGE_PS = 100
 SAMPLE_BEFORE_NS = 0.1
 HAZARD_WINDOW_NS = 1.0
+RAMP_NS = 100.0
 
 INPUTS = ["CE", "WE", "A4", "A3", "A2", "A1", "A0"] + \
          [f"D{bit}" for bit in reversed(range(BITS))]
@@ -64,11 +66,12 @@ def cell_node(row, column, side="q"):
 # ----------------------------------------------------------------------------
 
 class Cycle:
-    def __init__(self, kind, word=0, data=0, expect=None, label=""):
+    def __init__(self, kind, word=0, data=0, expect=None, keeps=0, label=""):
         self.kind = kind        # idle, write or read
-        self.word = word        # word within the part, 0 to 7
+        self.word = word        # address, within the part on the macro bench
         self.data = data
         self.expect = expect
+        self.keeps = keeps      # bits of Q that a read leaves as the read before
         self.label = label
 
 
@@ -81,32 +84,43 @@ def macro_cycles():
     for word in range(WORDS_PER_PART):
         cycles.append(Cycle("write", word, pattern[word], label="pattern"))
 
-    for word in range(WORDS_PER_PART):
+    # The words are read in an order that alternates 00 and FF, so every read
+    # flips every bit of Q. The output latches start at 00.
+    for word in (1, 0, 2, 3, 5, 4, 6, 7):
         cycles.append(Cycle("read", word, expect=pattern[word], label="power"))
         cycles.append(Cycle("write", word, inverse[word], label="power"))
 
-    for word in range(WORDS_PER_PART):
+    for word in (0, 1, 3, 2, 4, 5, 7, 6):
         cycles.append(Cycle("read", word, expect=inverse[word], label="inverse"))
 
     # Words 0 and 2 share a column and hold opposite data, and word 2 sits
-    # one row up, so a stale select of either cycle corrupts the other.
+    # one row up, so a stale select of either cycle corrupts the other. Word 2
+    # is read between the second write and the last read of word 0, so that
+    # the read of word 0 still flips Q.
     cycles += [
         Cycle("write", 2, inverse[2], label="hazard"),
         Cycle("read", 0, expect=inverse[0], label="hazard"),
         Cycle("write", 2, inverse[0] ^ 0xFF, label="hazard"),
-        Cycle("read", 0, expect=inverse[0], label="hazard"),
         Cycle("read", 2, expect=inverse[0] ^ 0xFF, label="hazard"),
+        Cycle("read", 0, expect=inverse[0], label="hazard"),
     ]
 
-    # every bit gets its own three-bit code, so crossed data wires show
-    codes = {4: 0xAA, 5: 0xCC, 6: 0xF0}
-    for word, code in codes.items():
+    # Every bit gets its own three-bit code, so crossed data wires show. Any
+    # two of the codes differ in four bits, so each code read flips four bits
+    # of Q at most, and Q7 (code 111) stays high after the FF of word 0.
+    codes = {4: (0xAA, 0xAA), 5: (0xCC, 0x99), 6: (0xF0, 0xC3)}
+    for word, (code, _) in codes.items():
         cycles.append(Cycle("write", word, code, label="codes"))
-    for word, code in codes.items():
-        cycles.append(Cycle("read", word, expect=code, label="codes"))
+    for word, (code, keeps) in codes.items():
+        cycles.append(Cycle("read", word, expect=code, keeps=keeps, label="codes"))
 
     cycles.append(Cycle("idle", label="last sample"))
     return cycles
+
+
+def part_words():
+    """Contents of the part's words before the first write."""
+    return {word: pattern_word(word) ^ 0xFF for word in range(WORDS_PER_PART)}
 
 
 def access_cycles():
@@ -116,6 +130,46 @@ def access_cycles():
         cycles.append(Cycle("read", word, expect=pattern_word(word), label="access"))
     cycles.append(Cycle("idle", label="last sample"))
     return cycles
+
+
+def power_up_cycles():
+    """Idle through the ramp and one cycle after it, then two words of
+    complementary codes in rows 5 and 10 and in both columns."""
+    ramp = int((RAMP_NS - FIRST_EDGE_NS) / PERIOD_NS) + 1
+    cycles = [Cycle("idle", label="ramp") for _ in range(ramp)]
+    cycles.append(Cycle("idle", label="settle"))
+    cycles += [
+        Cycle("write", 10, 0x96, label="write"),
+        Cycle("write", 21, 0x69, label="write"),
+        Cycle("read", 10, expect=0x96, label="first read"),
+        Cycle("read", 21, expect=0x69, label="read back"),
+        Cycle("read", 10, expect=0x96, label="read back"),
+    ]
+    cycles.append(Cycle("idle", label="last sample"))
+    return cycles
+
+
+def check_sequence(cycles, words, q_start):
+    """Raises unless every read expects its word's contents and changes Q as
+    its cycle states. The first read after power-up has no Q to compare."""
+    words = dict(words)
+    q_now = q_start
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "write":
+            words[cycle.word] = cycle.data
+        if cycle.kind != "read":
+            continue
+        if cycle.word not in words:
+            raise ValueError(f"cycle {index}: read of word {cycle.word}, which holds no known data")
+        if words[cycle.word] != cycle.expect:
+            raise ValueError(f"cycle {index}: read of word {cycle.word} expects "
+                             f"{cycle.expect:02X}, the word holds {words[cycle.word]:02X}")
+        if q_now is not None:
+            kept = ~(q_now ^ cycle.expect) & 0xFF
+            if kept != cycle.keeps:
+                raise ValueError(f"cycle {index}: read of word {cycle.word} leaves Q bits "
+                                 f"{kept:02X} unchanged, the sequence states {cycle.keeps:02X}")
+        q_now = cycle.expect
 
 
 def edge_ns(index):
@@ -138,14 +192,15 @@ def includes():
             ""]
 
 
-def supplies():
+def supplies(level="{vdd}", note=()):
     return [
         "* supplies",
         "* The stimulus buffers run from their own supply, so the macro's",
         "* currents are VVDD and VVDDA alone.",
-        "VVDD  vdd  0 {vdd}",
-        "VVDDA vdda 0 {vdd}",
-        "VVIN  vin  0 {vdd}",
+        *note,
+        f"VVDD  vdd  0 {level}",
+        f"VVDDA vdda 0 {level}",
+        f"VVIN  vin  0 {level}",
         "",
     ]
 
@@ -256,17 +311,19 @@ def plain_preset(row, column):
     return f"{pattern_bit(row, column)}*vdd"
 
 
-def options(stop_ns):
-    return [
-        "* simulation",
-        "* The output step sets the checks' time grid. The internal step is",
-        "* capped well above it, because ngspice otherwise caps it at the output",
-        "* step and a whole-macro run takes ten times longer. At 200 ps a run at",
-        "* 0.95 V stopped on a too-small timestep in the clock buffer.",
-        ".option method=trap klu",
-        f".tran {STEP_PS}p {stop_ns:.1f}n 0 {MAX_STEP_PS}p uic",
-        "",
-    ]
+STEP_NOTE = [
+    "* The output step sets the checks' time grid. The internal step is",
+    "* capped well above it, because ngspice otherwise caps it at the output",
+    "* step and a whole-macro run takes ten times longer. At 200 ps a run at",
+    "* 0.95 V stopped on a too-small timestep in the clock buffer.",
+]
+
+
+def options(stop_ns, note=STEP_NOTE, start=" uic", max_step_ps=MAX_STEP_PS, extra=""):
+    return (["* simulation"] + note +
+            [f".option method=trap klu{extra}",
+             f".tran {STEP_PS}p {stop_ns:.1f}n 0 {max_step_ps}p{start}",
+             ""])
 
 
 def saves(extra=()):
@@ -287,7 +344,7 @@ def index_of(time_ns):
     return int(round(time_ns * 1000 / STEP_PS))
 
 
-def read_checks(cycles):
+def read_checks(cycles, timing=True):
     """Errors at the sample point and time on the wrong side, every read."""
     lines = ["* reads"]
     for index, cycle in enumerate(cycles):
@@ -301,8 +358,9 @@ def read_checks(cycles):
             wrong = f"v(q{bit}) lt thr" if expect else f"v(q{bit}) gt thr"
             lines.append(f"let wrong = {wrong}")
             lines.append(f"let bit_errors = bit_errors + wrong[{stop}]")
-            lines.append(f"let late = mean(wrong[{start},{stop}]) * {stop - start + 1} * {STEP_PS}p")
-            lines.append("let t_q = (late gt t_q) * late + (late le t_q) * t_q")
+            if timing:
+                lines.append(f"let late = mean(wrong[{start},{stop}]) * {stop - start + 1} * {STEP_PS}p")
+                lines.append("let t_q = (late gt t_q) * late + (late le t_q) * t_q")
     lines.append("")
     return lines
 
@@ -351,6 +409,7 @@ def wsel_checks(cycles):
 def write_floor_checks(cycles):
     """Highest floor of the written bitline of bit 0, over every write."""
     lines = ["* written bitline floor, bit 0"]
+    first = True
     for index, cycle in enumerate(cycles):
         if cycle.kind != "write":
             continue
@@ -359,14 +418,19 @@ def write_floor_checks(cycles):
         start = index_of(edge_ns(index))
         stop = index_of(edge_ns(index) + PERIOD_NS / 2)
         lines.append(f"let floor_now = vecmin(v(xm.xbit0.xslice.{low_side}{column})[{start},{stop}])")
-        lines.append("let bl_floor = (floor_now gt bl_floor) * floor_now"
-                     " + (floor_now le bl_floor) * bl_floor")
+        if first:
+            lines.append("let bl_floor = floor_now")
+            first = False
+        else:
+            lines.append("let bl_floor = (floor_now gt bl_floor) * floor_now"
+                         " + (floor_now le bl_floor) * bl_floor")
     lines.append("")
     return lines
 
 
 def macro_deck(screen=0):
     cycles = macro_cycles()
+    check_sequence(cycles, part_words(), q_start=0)
     stop_ns = edge_ns(len(cycles))
     window = [index for index, cycle in enumerate(cycles) if cycle.label == "power"]
     power_from = edge_ns(window[0])
@@ -380,7 +444,11 @@ def macro_deck(screen=0):
         lines += banner("macro.sp", "whole macro, pattern, power and hazards")
     lines += includes()
     lines += cell_map_comment()
-    lines += sequence_comment(cycles, "* Sequence, words within the part (add 8 * part for the address)")
+    lines += sequence_comment(cycles, [
+        "* Sequence, words within the part (add 8 * part for the address). Q",
+        "* starts at 00, and every read flips every bit of Q except those named",
+        "* in the last column. The code reads flip four bits each, the most that",
+        "* AA, CC and F0 allow, and Q7 stays high through all three."])
     lines += supplies()
     lines += macro_instance()
     lines += ["* The part number comes from the run's own .param part, which a",
@@ -408,7 +476,6 @@ def macro_deck(screen=0):
               "let t_q = 0",
               "let wl_peak = 0",
               "let wsel_peak = 0",
-              "let bl_floor = 0",
               ""]
     lines += read_checks(cycles)
     for part in range(PARTS):
@@ -441,26 +508,31 @@ def cell_map_comment():
 
 
 def sequence_comment(cycles, heading):
-    lines = [heading]
+    lines = list(heading)
     for index, cycle in enumerate(cycles):
+        kept = ""
         if cycle.kind == "write":
             text = f"write word {cycle.word} <- {cycle.data:02X}"
         elif cycle.kind == "read":
             text = f"read  word {cycle.word} -> {cycle.expect:02X}"
+            bits = [f"Q{bit}" for bit in reversed(range(BITS)) if (cycle.keeps >> bit) & 1]
+            kept = " ".join(bits)
         else:
             text = "idle"
-        lines.append(f"*   cycle {index:2d}  {edge_ns(index):6.1f} ns  {text:24s} {cycle.label}")
+        lines.append(f"*   cycle {index:2d}  {edge_ns(index):6.1f} ns  {text:24s} "
+                     f"{cycle.label:12s} {kept}".rstrip())
     lines.append("")
     return lines
 
 
 def access_deck():
     cycles = access_cycles()
+    check_sequence(cycles, {word: pattern_word(word) for word in range(ROWS * 2)}, q_start=0)
     stop_ns = edge_ns(len(cycles))
     lines = ["figmar read access from the CLK edge, whole macro", ""]
     lines += banner("access.sp", "read access time from CLK")
     lines += includes()
-    lines += sequence_comment(cycles, "* Sequence, full word addresses")
+    lines += sequence_comment(cycles, ["* Sequence, full word addresses. Every read flips every bit of Q."])
     lines += supplies()
     lines += macro_instance()
     lines += stimulus(cycles)
@@ -514,10 +586,66 @@ def leakage_deck():
     return lines
 
 
+POWER_UP_NOTE = [
+    "* No uic and no .ic, so the transient starts from the operating point",
+    "* with every source at 0 V. The settings are those of the macro decks.",
+    "* A reference run at tt with reltol=1e-5 and a 20 ps step cap gave the",
+    "* same bit errors and a ramp peak 1.7% lower (0.799 against 0.813 mA),",
+    "* for 2.9 times the CPU time.",
+]
+
+
+def power_up_deck(note=POWER_UP_NOTE, max_step_ps=MAX_STEP_PS, extra=""):
+    cycles = power_up_cycles()
+    check_sequence(cycles, {}, q_start=None)
+    stop_ns = edge_ns(len(cycles))
+    settled_ns = RAMP_NS + PERIOD_NS / 2
+
+    lines = ["figmar power-up from zero volts, whole macro, no preset state", ""]
+    lines += banner("power_up.sp", "whole macro from zero volts")
+    lines += includes()
+    lines += sequence_comment(cycles, [
+        "* Sequence, full word addresses. The supplies ramp from 0 to vdd over",
+        f"* the first {RAMP_NS:.0f} ns with CE low. Q is unknown until the first read,",
+        "* and every later read flips every bit of Q."])
+    lines += supplies(f"PWL(0 0 {RAMP_NS:.1f}n {{vdd}})",
+                      ["* All three ramp together, so no pin rises above the macro's supply."])
+    lines += macro_instance()
+    lines += stimulus(cycles)
+    lines += saves(["v(vdda)", "i(VVDD)", "i(VVDDA)"])
+    lines += options(stop_ns, note, start="", max_step_ps=max_step_ps, extra=extra)
+
+    lines += [".control",
+              "run",
+              "",
+              "* supply peaks during the ramp",
+              "* They are taken on the simulator's own time points and printed",
+              "* before linearize, whose new plot holds none of the measures.",
+              f"meas tran vdd_low min i(VVDD) from=0 to={RAMP_NS:.1f}n",
+              f"meas tran vdda_low min i(VVDDA) from=0 to={RAMP_NS:.1f}n",
+              "let i_low = (vdd_low lt vdda_low) * vdd_low + (vdd_low ge vdda_low) * vdda_low",
+              "let i_peak_ma = -1e3 * i_low",
+              "echo \"i_peak_ma = $&i_peak_ma\"",
+              "",
+              "linearize v(vdd) " + " ".join(f"v(Q{bit})" for bit in range(BITS)),
+              f"meas tran supply find v(vdd) at={settled_ns:.1f}n",
+              "let thr = supply / 2",
+              "let bit_errors = 0",
+              ""]
+    lines += read_checks(cycles, timing=False)
+    lines += ["echo \"bit_errors = $&bit_errors\"",
+              ".endc",
+              "",
+              ".end",
+              ""]
+    return lines
+
+
 def main():
     for name, lines in (("macro", macro_deck()), ("macro_screen", macro_deck(screen=1)),
                         ("access", access_deck()),
-                        ("leakage", leakage_deck())):
+                        ("leakage", leakage_deck()),
+                        ("power_up", power_up_deck())):
         (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines))
 
 
