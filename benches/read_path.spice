@@ -30,8 +30,8 @@ Xra2 a2_pin clki a2 a2b VDD VSS dff
 Xra1 a1_pin clki a1 a1b VDD VSS dff
 Xra0 a0_pin clki a0 a0b VDD VSS dff
 
-Xctrl clk ce we a0 SAE clki clkd PREB wlen WSEL0 WSEL1 S0 S0B S1 S1B QEN VDD VSS ctrl
-Xsae clkd screen SAE VDD VSS saechain
+Xctrl clk ce we a0 SAE clki clkd rclk PREB wlen WSEL0 WSEL1 S0 S0B S1 S1B QEN VDD VSS ctrl
+Xsae rclk screen SAE VDD VSS saechain
 
 * ----------------------------------------------------------------------------
 * Row decoder and wordline drivers
@@ -118,9 +118,11 @@ CWS1  S1  VSS 9.6f
 CWS1B S1B VSS 9.6f
 
 * sense-amplifier tails and output latch enables
-XNLSAE SAE VSS VSS VSS sg13_lv_nmos w=14.0u l=0.13u ng=7 $ 7 tails of 2 um
+XNLSAE SAE VSS VSS VSS sg13_lv_nmos w=21.0u l=0.13u ng=14 $ 7 tails of 3 um
+XPLSAE SAE VDD VDD VDD sg13_lv_pmos w=5.60u l=0.13u ng=7 $ 7 sense precharge headers of 0.8 um
 CWSAE SAE VSS 9.6f
-XNLQEN QEN VSS VSS VSS sg13_lv_nmos w=8.40u l=0.13u ng=7 $ 7 x 2 x 0.60 um
+XNLQEN QEN VSS VSS VSS sg13_lv_nmos w=12.6u l=0.13u ng=7 $ 7 x (2 x 0.60 + 0.60) um
+XPLQEN QEN VDD VDD VDD sg13_lv_pmos w=7.00u l=0.13u ng=7 $ 7 x 1.00 um
 CWQEN QEN VSS 9.6f
 
 * wordlines, 40 um each

@@ -2,7 +2,7 @@
 * ctrl.spice    clock buffer, delayed clock and array strobes
 * ----------------------------------------------------------------------------
 
-.subckt ctrl CLK CE WE A0 SAE CLKI CLKD PREB WLEN WSEL0 WSEL1 S0 S0B S1 S1B
+.subckt ctrl CLK CE WE A0 SAE CLKI CLKD RCLK PREB WLEN WSEL0 WSEL1 S0 S0B S1 S1B
 + QEN VDD VSS
 
 * ----------------------------------------------------------------------------
@@ -53,7 +53,7 @@ XPCDA cdb rm VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ one inverter load
 XPCDB cdb CE VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ one inverter load
 XNCDA cdb rm cdm VSS sg13_lv_nmos w=0.60u l=0.13u $ 2-stack
 XNCDB cdm CE VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ 2-stack
-XNCD CLKD cdb VSS VSS sg13_lv_nmos w=1.00u l=0.13u $ strobe gates and the SAE chain
+XNCD CLKD cdb VSS VSS sg13_lv_nmos w=1.00u l=0.13u $ strobe gates and the read clock
 XPCD CLKD cdb VDD VDD sg13_lv_pmos w=2.00u l=0.13u $ p/n 2
 
 * ----------------------------------------------------------------------------
@@ -63,8 +63,8 @@ XNWEB web WE VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ few gates
 XPWEB web WE VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ p/n 1.7
 XNA0B a0b A0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ few gates
 XPA0B a0b A0 VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ p/n 1.7
-XNSAB saeb SAE VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ two gates
-XPSAB saeb SAE VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ p/n 1.7
+XNSAB saeb SAE VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ mux release, fast
+XPSAB saeb SAE VDD VDD sg13_lv_pmos w=1.00u l=0.13u $ p/n 1.7
 
 * ----------------------------------------------------------------------------
 * Wordline enable
@@ -103,50 +103,57 @@ XNWS1 WSEL1 ws1b VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ 8 write drivers and
 XPWS1 WSEL1 ws1b VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 $ p/n 2
 
 * ----------------------------------------------------------------------------
+* Read clock
+* ----------------------------------------------------------------------------
+* RCLK opens the mux and starts the sense chain in reads only, because in a
+* write the latch would fire on two equal nodes and sit metastable.
+XPRDA rdb CLKD VDD VDD sg13_lv_pmos w=1.20u l=0.13u $ drives the RCLK inverter
+XPRDB rdb web VDD VDD sg13_lv_pmos w=1.20u l=0.13u $ drives the RCLK inverter
+XNRDA rdb CLKD rdm VSS sg13_lv_nmos w=1.60u l=0.13u $ 2-stack
+XNRDB rdm web VSS VSS sg13_lv_nmos w=1.60u l=0.13u $ 2-stack
+XNRD RCLK rdb VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 $ mux selects, QEN gate and the chain input
+XPRD RCLK rdb VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 $ p/n 2
+
+* ----------------------------------------------------------------------------
 * Column mux selects
 * ----------------------------------------------------------------------------
 * Both sides open at SAE, so the latch resolves on the sense nodes alone.
-XPRDA rdb CLKD VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ one inverter load
-XPRDB rdb web VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ one inverter load
-XNRDA rdb CLKD rdm VSS sg13_lv_nmos w=0.60u l=0.13u $ 2-stack
-XNRDB rdm web VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ 2-stack
-XNRD rd rdb VSS VSS sg13_lv_nmos w=0.40u l=0.13u $ two gate loads
-XPRD rd rdb VDD VDD sg13_lv_pmos w=0.80u l=0.13u $ p/n 2
 
-XPS0A s0x rd VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives the S0 inverter
+XPS0A s0x RCLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives the S0 inverter
 XPS0B s0x a0b VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives the S0 inverter
 XPS0C s0x saeb VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives the S0 inverter
-XNS0A s0x saeb s0m VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNS0B s0m rd s0n VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNS0C s0n a0b VSS VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNS0 S0 s0x VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 $ 16 mux gates and 10 fF wire
-XPS0 S0 s0x VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 $ p/n 2
-XNS0N S0B S0 VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 $ 16 mux gates and 10 fF wire
-XPS0N S0B S0 VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 $ p/n 2
+XNS0A s0x saeb s0m VSS sg13_lv_nmos w=1.50u l=0.13u $ 3-stack
+XNS0B s0m RCLK s0n VSS sg13_lv_nmos w=1.50u l=0.13u $ 3-stack
+XNS0C s0n a0b VSS VSS sg13_lv_nmos w=1.50u l=0.13u $ 3-stack
+XNS0 S0 s0x VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ 16 mux gates, the S0B driver and 10 fF wire
+XPS0 S0 s0x VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 $ p/n 2
+XNS0N S0B S0 VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=4 $ 16 mux PMOS gates and 10 fF wire, opens the mux before the wordline
+XPS0N S0B S0 VDD VDD sg13_lv_pmos w=6.00u l=0.13u ng=4 $ p/n 2
 
-XPS1A s1x rd VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives the S1 inverter
+XPS1A s1x RCLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives the S1 inverter
 XPS1B s1x A0 VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives the S1 inverter
 XPS1C s1x saeb VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ drives the S1 inverter
-XNS1A s1x saeb s1m VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNS1B s1m rd s1n VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNS1C s1n A0 VSS VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNS1 S1 s1x VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 $ 16 mux gates and 10 fF wire
-XPS1 S1 s1x VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 $ p/n 2
-XNS1N S1B S1 VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2 $ 16 mux gates and 10 fF wire
-XPS1N S1B S1 VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=2 $ p/n 2
+XNS1A s1x saeb s1m VSS sg13_lv_nmos w=1.50u l=0.13u $ 3-stack
+XNS1B s1m RCLK s1n VSS sg13_lv_nmos w=1.50u l=0.13u $ 3-stack
+XNS1C s1n A0 VSS VSS sg13_lv_nmos w=1.50u l=0.13u $ 3-stack
+XNS1 S1 s1x VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ 16 mux gates, the S1B driver and 10 fF wire
+XPS1 S1 s1x VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 $ p/n 2
+XNS1N S1B S1 VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=4 $ 16 mux PMOS gates and 10 fF wire, opens the mux before the wordline
+XPS1N S1B S1 VDD VDD sg13_lv_pmos w=6.00u l=0.13u ng=4 $ p/n 2
 
 * ----------------------------------------------------------------------------
 * Output latch enable
 * ----------------------------------------------------------------------------
+* QEN opens with the read clock, ahead of SAE, so the output latch takes the
+* sense output as soon as it resolves. The latch moves only on a falling sense
+* output, so the unresolved amplifier (both outputs high) cannot disturb it.
 * QEN closes with CLKI, ahead of CLKD and so ahead of the SAE fall.
-XPQNA qnb SAE VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ drives the QEN inverter
-XPQNB qnb CLKI VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ drives the QEN inverter
-XPQNC qnb web VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ drives the QEN inverter
-XNQNA qnb SAE qnm VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNQNB qnm CLKI qnn VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNQNC qnn web VSS VSS sg13_lv_nmos w=0.90u l=0.13u $ 3-stack
-XNQEN QEN qnb VSS VSS sg13_lv_nmos w=0.80u l=0.13u $ 16 latch gates and 10 fF wire
-XPQEN QEN qnb VDD VDD sg13_lv_pmos w=1.60u l=0.13u $ p/n 2
+XPQNA qnb RCLK VDD VDD sg13_lv_pmos w=0.80u l=0.13u $ drives the QEN inverter
+XPQNB qnb CLKI VDD VDD sg13_lv_pmos w=0.80u l=0.13u $ drives the QEN inverter
+XNQNA qnb RCLK qnm VSS sg13_lv_nmos w=1.20u l=0.13u $ 2-stack
+XNQNB qnm CLKI VSS VSS sg13_lv_nmos w=1.20u l=0.13u $ 2-stack
+XNQEN QEN qnb VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ 8 latches of 2 um gate and 10 fF wire
+XPQEN QEN qnb VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 $ p/n 2
 
 * ----------------------------------------------------------------------------
 * Precharge release

@@ -11,25 +11,25 @@ XPL  SBL  SBLB VDD  VDD sg13_lv_pmos w=0.60u l=0.15u $ restores the high side, s
 XPLB SBLB SBL  VDD  VDD sg13_lv_pmos w=0.60u l=0.15u $ restores the high side, small share of offset
 
 * tail
-XNT tail SAE VSS VSS sg13_lv_nmos w=2.00u l=0.13u $ fires the latch, 1.25x the pair
+XNT tail SAE VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=2 $ fires the latch, regenerates within 0.1 ns at ss
 
 * precharge, low phase only
-* Every precharge path also passes a device on SAE, so the reset waits for
-* SAE to fall and never fights the latched state, whichever of PREB and SAE
-* falls first.
-XPSH  prail SAE  VDD  VDD sg13_lv_pmos w=0.80u l=0.13u $ header, feeds both precharge devices
+* Both precharge devices pass the header on SAE, so the reset waits for SAE
+* to fall and never fights the latched state, whichever of PREB and SAE
+* falls first. No equaliser: a PREB-gated device across the nodes would fight
+* the latch too, and an asymmetric stack couples an offset into them.
+XPSH  prail SAE  VDD   VDD sg13_lv_pmos w=0.80u l=0.13u $ header, feeds both precharge devices
 XPPR  SBL   PREB prail VDD sg13_lv_pmos w=0.40u l=0.13u $ resets a full-swing latch inside the low phase
 XPPRB SBLB  PREB prail VDD sg13_lv_pmos w=0.40u l=0.13u $ resets a full-swing latch inside the low phase
-XPEQ  SBL   PREB eqm  VDD sg13_lv_pmos w=0.40u l=0.13u $ equaliser, 2-stack
-XPEQS eqm   SAE  SBLB VDD sg13_lv_pmos w=0.40u l=0.13u $ equaliser, 2-stack
 
 * outputs, SO high when SBL above SBLB
-* The first inverter switches low, near 0.4 V, so the common-mode dip of the
-* winning node at the tail's turn-on never reaches the output latch.
-XNDT  sbln  SBL  VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ strong, low threshold
-XPDT  sbln  SBL  VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ weak, low threshold
-XNDTB sblbn SBLB VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ strong, low threshold
-XPDTB sblbn SBLB VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ weak, low threshold
+* The first inverter switches below mid-rail, near 0.45 V, so the dip of the
+* winning node at the tail's turn-on (about 0.15 V) never reaches the output
+* latch, while the losing node still passes it early.
+XNDT  sbln  SBL  VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ switches below mid-rail
+XPDT  sbln  SBL  VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ fast rise into the SO inverter
+XNDTB sblbn SBLB VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ switches below mid-rail
+XPDTB sblbn SBLB VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ fast rise into the SO inverter
 XNSO  SO  sbln  VSS VSS sg13_lv_nmos w=0.40u l=0.13u $ dout input and wire
 XPSO  SO  sbln  VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ dout input and wire
 XNSOB SOB sblbn VSS VSS sg13_lv_nmos w=0.40u l=0.13u $ dout input and wire

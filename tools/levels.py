@@ -77,9 +77,9 @@ def figmar():
     lines.append(f".subckt figmar CLK CE WE A4 A3 A2 A1 A0 {data}")
     lines.append(f"+ {outs} SCREEN VDD VDDA VSS")
     lines += ["", "* control",
-              "Xctrl CLK ce_q we_q a0_q sae clki clkd preb wlen wsel0 wsel1 s0 s0b s1 s1b qen",
-              "+ VDD VSS ctrl",
-              "Xsae clkd SCREEN sae VDD VSS saechain",
+              "Xctrl CLK ce_q we_q a0_q sae clki clkd rclk preb wlen wsel0 wsel1 s0 s0b s1 s1b",
+              "+ qen VDD VSS ctrl",
+              "Xsae rclk SCREEN sae VDD VSS saechain",
               "", "* input registers",
               "* ngspice folds case, so the register outputs carry a suffix and never",
               "* merge with their own pins."]
