@@ -1,18 +1,31 @@
 figmar lumped column against the full 16-cell column
 * ----------------------------------------------------------------------------
-* column.sp    lumped and full column split on one read path
+* column.sp    lumped and full column on one read path
 * ----------------------------------------------------------------------------
 
 .include $ROOT/benches/read_path.spice
-.include $ROOT/netlist/column.spice
 .include $ROOT/netlist/column_lumped.spice
-.option method=gear
+
+* ----------------------------------------------------------------------------
+* Simulator settings
+* ----------------------------------------------------------------------------
+* Gear integration, reltol=1e-5 in place of the project's 1e-4, and a 20 ps
+* step cap. Against a reference with a 2 ps cap at tt, at ff and at ss,
+* 100 C, these keep the splits within 0.9 mV, SAE within 3 ps and the droops
+* within 0.02 mV, at a fifth of its run time. At reltol=1e-4 the splits grow
+* by 4.5 to 6 mV and SAE comes 8 ps late, although the two error figures
+* barely move.
+.option method=gear reltol=1e-5
 
 * ----------------------------------------------------------------------------
 * Supplies and pins
 * ----------------------------------------------------------------------------
 * The previous cycle was idle with every address bit high. CE and the
 * address change 0.5 ns before the CLK rise at 1 ns, so word 0 is read.
+* CLK then stays high to the end. In a read the wordline falls at SAE while
+* PREB stays high until CLKD falls, so the bitlines float with every
+* wordline low for the droop window. A stopped low clock would not do,
+* because the precharge is on whenever CLKD is low.
 Vdd    vdd    0 {vdd}
 Vdda   vdda   0 {vdd}
 Vclk   clkin  0 PWL(0 0 1n 0 1.05n {vdd})
@@ -24,63 +37,57 @@ Va2    a2in   0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
 Va1    a1in   0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
 Va0    a0in   0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
 Vscr   scrin  0 0
+Vdi    dipin  0 0
 
 Xrp clkin cein wein a4in a3in a2in a1in a0in scrin
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + preb wsel0 wsel1 s0 s0b s1 s1b sae qen vdd 0 read_path
 
+XBDI di dipin vdd 0 sg13g2_buf_1
+
 * ----------------------------------------------------------------------------
 * Lumped slice
 * ----------------------------------------------------------------------------
-* Column 0 holds 0 in the cell read and 1 in the lumped cell, which sits on
-* wl1 and stays off. Column 1 holds the opposite data.
+* The lumped cells sit on wl1, which stays low.
 Xlump0 bll0 blbl0 wl0 wl1 vdda 0 column_lumped
 Xlump1 bll1 blbl1 wl0 wl1 vdda 0 column_lumped
 Xprel0 bll0 blbl0 preb vdda precharge
 Xprel1 bll1 blbl1 preb vdda precharge
-Xwdl0  bll0 blbl0 dw dwb wsel0 0 wdrv
-Xwdl1  bll1 blbl1 dw dwb wsel1 0 wdrv
+Xwdl0  bll0 blbl0 dwl dwbl wsel0 0 wdrv
+Xwdl1  bll1 blbl1 dwl dwbl wsel1 0 wdrv
 Xmuxl  bll0 blbl0 bll1 blbl1 s0 s0b s1 s1b sbll sblbl vdd 0 colmux
 Xsal   sbll sblbl sae preb sol sobl vdd 0 senseamp
+
+Xdinl  di dwl dwbl vdd 0 datain
 Xdoutl sol sobl qen ql vdd 0 dout
+XQLl   qloadl ql vdd 0 sg13g2_inv_1
+CQLl   ql 0 10f
 
 * ----------------------------------------------------------------------------
 * Full slice
 * ----------------------------------------------------------------------------
-* The same data, with all sixteen cells in place and rows 1 to 15 opposite
-* to row 0.
-Xfull0 blf0 blbf0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 column
-Xfull1 blf1 blbf1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 column
-Xpref0 blf0 blbf0 preb vdda precharge
-Xpref1 blf1 blbf1 preb vdda precharge
-Xwdf0  blf0 blbf0 dw dwb wsel0 0 wdrv
-Xwdf1  blf1 blbf1 dw dwb wsel1 0 wdrv
-Xmuxf  blf0 blbf0 blf1 blbf1 s0 s0b s1 s1b sblf sblbf vdd 0 colmux
-Xsaf   sblf sblbf sae preb sof sobf vdd 0 senseamp
+Xfull wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ preb wsel0 wsel1 s0 s0b s1 s1b sae dwf dwbf sof sobf vdd vdda 0 slice
+
+Xdinf  di dwf dwbf vdd 0 datain
 Xdoutf sof sobf qen qf vdd 0 dout
+XQLf   qloadf qf vdd 0 sg13g2_inv_1
+CQLf   qf 0 10f
 
 * ----------------------------------------------------------------------------
-* Shared data input and loads
+* Wire and wordline loads
 * ----------------------------------------------------------------------------
-* read_path already loads its strobes with seven other slices, so they see
-* nine here. The extra slice slows both columns alike.
-Xdin  din dw dwb vdd 0 datain
-XBDI  din dinpin vdd 0 sg13g2_buf_1
-Vdi   dinpin 0 0
-XQLl  qloadl ql vdd 0 sg13g2_inv_1
-XQLf  qloadf qf vdd 0 sg13g2_inv_1
-CQLl  ql 0 10f
-CQLf  qf 0 10f
-CWdw   dw    0 1.2f
-CWdwb  dwb   0 1.2f
-CWsbll sbll  0 1.2f
-CWsblbl sblbl 0 1.2f
-CWsblf sblf  0 1.2f
-CWsblbf sblbf 0 1.2f
-CWsol  sol   0 1.2f
-CWsobl sobl  0 1.2f
-CWsof  sof   0 1.2f
-CWsobf sobf  0 1.2f
+* Both slices get the bit level's 6 um of wire at their data and sense
+* outputs. read_path loads its strobes with seven other slices, so they see
+* nine here, which slows both columns alike.
+CWdwl  dwl  0 1.2f
+CWdwbl dwbl 0 1.2f
+CWsol  sol  0 1.2f
+CWsobl sobl 0 1.2f
+CWdwf  dwf  0 1.2f
+CWdwbf dwbf 0 1.2f
+CWsof  sof  0 1.2f
+CWsobf sobf 0 1.2f
 
 * wordline 0 carries four cells of the two slices and twelve more
 Xwc0  vdda vdda wl0 wq0  wqb0  vdda 0 bitcell
@@ -99,60 +106,110 @@ Xwc11 vdda vdda wl0 wq11 wqb11 vdda 0 bitcell
 * ----------------------------------------------------------------------------
 * State
 * ----------------------------------------------------------------------------
+* The cell read holds 0 and every other cell of column 0 holds 1, so the
+* fifteen leak onto BLB, the bitline that must stay high. Column 1 holds the
+* opposite data.
 .ic v(xlump0.q)=0 v(xlump0.qb)={vdd} v(xlump0.qx)={vdd} v(xlump0.qbx)=0
 .ic v(xlump1.q)={vdd} v(xlump1.qb)=0 v(xlump1.qx)=0 v(xlump1.qbx)={vdd}
-.ic v(xfull0.q0)=0 v(xfull0.qb0)={vdd} v(xfull0.q1)={vdd} v(xfull0.qb1)=0 v(xfull0.q2)={vdd} v(xfull0.qb2)=0
-.ic v(xfull0.q3)={vdd} v(xfull0.qb3)=0 v(xfull0.q4)={vdd} v(xfull0.qb4)=0 v(xfull0.q5)={vdd} v(xfull0.qb5)=0
-.ic v(xfull0.q6)={vdd} v(xfull0.qb6)=0 v(xfull0.q7)={vdd} v(xfull0.qb7)=0 v(xfull0.q8)={vdd} v(xfull0.qb8)=0
-.ic v(xfull0.q9)={vdd} v(xfull0.qb9)=0 v(xfull0.q10)={vdd} v(xfull0.qb10)=0 v(xfull0.q11)={vdd} v(xfull0.qb11)=0
-.ic v(xfull0.q12)={vdd} v(xfull0.qb12)=0 v(xfull0.q13)={vdd} v(xfull0.qb13)=0 v(xfull0.q14)={vdd} v(xfull0.qb14)=0
-.ic v(xfull0.q15)={vdd} v(xfull0.qb15)=0
-.ic v(xfull1.q0)={vdd} v(xfull1.qb0)=0 v(xfull1.q1)=0 v(xfull1.qb1)={vdd} v(xfull1.q2)=0 v(xfull1.qb2)={vdd}
-.ic v(xfull1.q3)=0 v(xfull1.qb3)={vdd} v(xfull1.q4)=0 v(xfull1.qb4)={vdd} v(xfull1.q5)=0 v(xfull1.qb5)={vdd}
-.ic v(xfull1.q6)=0 v(xfull1.qb6)={vdd} v(xfull1.q7)=0 v(xfull1.qb7)={vdd} v(xfull1.q8)=0 v(xfull1.qb8)={vdd}
-.ic v(xfull1.q9)=0 v(xfull1.qb9)={vdd} v(xfull1.q10)=0 v(xfull1.qb10)={vdd} v(xfull1.q11)=0 v(xfull1.qb11)={vdd}
-.ic v(xfull1.q12)=0 v(xfull1.qb12)={vdd} v(xfull1.q13)=0 v(xfull1.qb13)={vdd} v(xfull1.q14)=0 v(xfull1.qb14)={vdd}
-.ic v(xfull1.q15)=0 v(xfull1.qb15)={vdd}
-.ic v(wq0)=0 v(wqb0)={vdd} v(wq1)={vdd} v(wqb1)=0 v(wq2)=0 v(wqb2)={vdd}
-.ic v(wq3)={vdd} v(wqb3)=0 v(wq4)=0 v(wqb4)={vdd} v(wq5)={vdd} v(wqb5)=0
-.ic v(wq6)=0 v(wqb6)={vdd} v(wq7)={vdd} v(wqb7)=0 v(wq8)=0 v(wqb8)={vdd}
-.ic v(wq9)={vdd} v(wqb9)=0 v(wq10)=0 v(wqb10)={vdd} v(wq11)={vdd} v(wqb11)=0
-.ic v(xrp.xrce.s)=0 v(xrp.xrce.sb)={vdd} v(xrp.xrwe.s)=0 v(xrp.xrwe.sb)={vdd}
-.ic v(xrp.xra4.s)={vdd} v(xrp.xra4.sb)=0 v(xrp.xra3.s)={vdd} v(xrp.xra3.sb)=0
-.ic v(xrp.xra2.s)={vdd} v(xrp.xra2.sb)=0 v(xrp.xra1.s)={vdd} v(xrp.xra1.sb)=0
-.ic v(xrp.xra0.s)={vdd} v(xrp.xra0.sb)=0
+
+.ic v(xfull.q0_0)=0      v(xfull.qb0_0)={vdd}  v(xfull.q1_0)={vdd}  v(xfull.qb1_0)=0
+.ic v(xfull.q0_1)={vdd}  v(xfull.qb0_1)=0      v(xfull.q1_1)=0      v(xfull.qb1_1)={vdd}
+.ic v(xfull.q0_2)={vdd}  v(xfull.qb0_2)=0      v(xfull.q1_2)=0      v(xfull.qb1_2)={vdd}
+.ic v(xfull.q0_3)={vdd}  v(xfull.qb0_3)=0      v(xfull.q1_3)=0      v(xfull.qb1_3)={vdd}
+.ic v(xfull.q0_4)={vdd}  v(xfull.qb0_4)=0      v(xfull.q1_4)=0      v(xfull.qb1_4)={vdd}
+.ic v(xfull.q0_5)={vdd}  v(xfull.qb0_5)=0      v(xfull.q1_5)=0      v(xfull.qb1_5)={vdd}
+.ic v(xfull.q0_6)={vdd}  v(xfull.qb0_6)=0      v(xfull.q1_6)=0      v(xfull.qb1_6)={vdd}
+.ic v(xfull.q0_7)={vdd}  v(xfull.qb0_7)=0      v(xfull.q1_7)=0      v(xfull.qb1_7)={vdd}
+.ic v(xfull.q0_8)={vdd}  v(xfull.qb0_8)=0      v(xfull.q1_8)=0      v(xfull.qb1_8)={vdd}
+.ic v(xfull.q0_9)={vdd}  v(xfull.qb0_9)=0      v(xfull.q1_9)=0      v(xfull.qb1_9)={vdd}
+.ic v(xfull.q0_10)={vdd} v(xfull.qb0_10)=0     v(xfull.q1_10)=0     v(xfull.qb1_10)={vdd}
+.ic v(xfull.q0_11)={vdd} v(xfull.qb0_11)=0     v(xfull.q1_11)=0     v(xfull.qb1_11)={vdd}
+.ic v(xfull.q0_12)={vdd} v(xfull.qb0_12)=0     v(xfull.q1_12)=0     v(xfull.qb1_12)={vdd}
+.ic v(xfull.q0_13)={vdd} v(xfull.qb0_13)=0     v(xfull.q1_13)=0     v(xfull.qb1_13)={vdd}
+.ic v(xfull.q0_14)={vdd} v(xfull.qb0_14)=0     v(xfull.q1_14)=0     v(xfull.qb1_14)={vdd}
+.ic v(xfull.q0_15)={vdd} v(xfull.qb0_15)=0     v(xfull.q1_15)=0     v(xfull.qb1_15)={vdd}
+
+.ic v(wq0)=0      v(wqb0)={vdd}  v(wq1)={vdd}  v(wqb1)=0      v(wq2)=0      v(wqb2)={vdd}
+.ic v(wq3)={vdd}  v(wqb3)=0      v(wq4)=0      v(wqb4)={vdd}  v(wq5)={vdd}  v(wqb5)=0
+.ic v(wq6)=0      v(wqb6)={vdd}  v(wq7)={vdd}  v(wqb7)=0      v(wq8)=0      v(wqb8)={vdd}
+.ic v(wq9)={vdd}  v(wqb9)=0      v(wq10)=0     v(wqb10)={vdd} v(wq11)={vdd} v(wqb11)=0
+
+.ic v(xrp.xrce.s)=0      v(xrp.xrce.sb)={vdd} v(xrp.xrwe.s)=0      v(xrp.xrwe.sb)={vdd}
+.ic v(xrp.xra4.s)={vdd}  v(xrp.xra4.sb)=0     v(xrp.xra3.s)={vdd}  v(xrp.xra3.sb)=0
+.ic v(xrp.xra2.s)={vdd}  v(xrp.xra2.sb)=0     v(xrp.xra1.s)={vdd}  v(xrp.xra1.sb)=0
+.ic v(xrp.xra0.s)={vdd}  v(xrp.xra0.sb)=0
 .ic v(xdoutl.x)=0 v(xdoutl.xb)={vdd} v(xdoutf.x)=0 v(xdoutf.xb)={vdd}
 
 * ----------------------------------------------------------------------------
-* Read
+* Read and droop
 * ----------------------------------------------------------------------------
-.save v(vdd) v(sae) v(sbll) v(sblbl) v(sblf) v(sblbf) v(ql) v(qf) v(wl0)
-.tran 2p 4.6n
+.save v(vdd) v(sae) v(preb) v(ql) v(qf)
++ v(sbll) v(sblbl) v(xfull.sbl) v(xfull.sblb)
++ v(bll0) v(blbl0) v(xfull.bl0) v(xfull.blb0)
++ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
++ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+.tran 2p 30n 0 20p
 
 .control
+option numdgt=7
 run
+
+* split at the sense inputs, SBLB - SBL, at the 50% point of SAE
 meas tran supply find v(vdd) at=0.5n
-let thr = supply / 2
-meas tran t_sae when v(sae)=thr rise=1
-meas tran sbl_lumped  find v(sbll)  at=t_sae
-meas tran sblb_lumped find v(sblbl) at=t_sae
-meas tran sbl_full    find v(sblf)  at=t_sae
-meas tran sblb_full   find v(sblbf) at=t_sae
+let threshold = supply / 2
+meas tran t_sae when v(sae)=threshold rise=1
+meas tran sbl_lumped  find v(sbll)        at=t_sae
+meas tran sblb_lumped find v(sblbl)       at=t_sae
+meas tran sbl_full    find v(xfull.sbl)   at=t_sae
+meas tran sblb_full   find v(xfull.sblb)  at=t_sae
 let split_lumped_mv = 1e3 * (sblb_lumped - sbl_lumped)
 let split_full_mv = 1e3 * (sblb_full - sbl_full)
 let split_error_pct = 100 * abs(split_lumped_mv - split_full_mv) / split_full_mv
-* The same comparison where the full column's split first reaches 100 mV,
-* because the first-cut chain strobes late, where both columns have split far.
-let split_full = v(sblbf) - v(sblf)
-meas tran t_early when split_full=0.1 rise=1
-meas tran early_full find split_full at=t_early
-meas tran early_sbl find v(sbll) at=t_early
-meas tran early_sblb find v(sblbl) at=t_early
-let early_error_pct = 100 * abs(early_sblb - early_sbl - early_full) / early_full
 echo "split_lumped_mv = $&split_lumped_mv"
 echo "split_full_mv = $&split_full_mv"
 echo "split_error_pct = $&split_error_pct"
-echo "split_error_100mv_pct = $&early_error_pct"
+
+* droop window
+* The window opens 0.5 ns after wordline 0 has fallen to 10%, past the
+* coupling of its edge and of the mux release, and lasts 20 ns.
+let floor = supply / 10
+meas tran t_wl_low when v(wl0)=floor fall=1
+let t_start = t_wl_low + 0.5n
+let t_stop = t_start + 20n
+
+* Measures keep about seven digits, which is 1 uV on the bitline itself and
+* too coarse for the 1 mV droop at ss. They are taken on BLB - VDD in mV.
+let blb_lumped_mv = 1e3 * (v(blbl0) - v(vdd))
+let blb_full_mv = 1e3 * (v(xfull.blb0) - v(vdd))
+meas tran blb_start_lumped_mv find blb_lumped_mv at=t_start
+meas tran blb_stop_lumped_mv  find blb_lumped_mv at=t_stop
+meas tran blb_start_full_mv   find blb_full_mv   at=t_start
+meas tran blb_stop_full_mv    find blb_full_mv   at=t_stop
+meas tran preb_low            min  v(preb)       from=t_start to=t_stop
+let wordline_peak = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran peak max v(wl$row) from=t_start to=t_stop
+  if peak gt wordline_peak
+    let wordline_peak = peak
+  end
+end
+let droop_lumped_mv = blb_start_lumped_mv - blb_stop_lumped_mv
+let droop_full_mv = blb_start_full_mv - blb_stop_full_mv
+let droop_error_pct = 100 * abs(droop_lumped_mv - droop_full_mv) / droop_full_mv
+let precharge_on = preb_low lt supply - floor
+let wordline_up = wordline_peak gt floor
+echo "droop_window_preb_min_v = $&preb_low"
+echo "droop_window_wordline_peak_v = $&wordline_peak"
+
+* A window in which the precharge or a wordline opened measures no droop, so
+* the figures are left out and the rows fail.
+if precharge_on or wordline_up
+  echo "droop window is not clean: precharge or a wordline opened"
+else
+  echo "droop_lumped_mv = $&droop_lumped_mv"
+  echo "droop_full_mv = $&droop_full_mv"
+  echo "droop_error_pct = $&droop_error_pct"
+end
 .endc
 
 .end

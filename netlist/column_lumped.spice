@@ -8,21 +8,38 @@
 Xcell BL BLB WL q qb VDDA VSS bitcell
 
 * lumped cell
-* Every width, junction area and perimeter is exactly 15 times that of
-* bitcell.spice, and must follow it when the bitcell is resized. The pull-up
-* junctions are written out at 15 times the kit's own default for the cell,
-* because the default perimeter of one wide device would be too short. Width is
-* scaled in place of m=15 because m copies share one mismatch draw, while a
-* 15 times wider device draws the mismatch of 15 summed cells.
-XPG0X BL  WLX qx  VSS sg13_lv_nmos w=2.25u l=0.13u ad=0.765p pd=14.7u as=0.4275p ps=7.95u $ 15 access devices
-XPG1X BLB WLX qbx VSS sg13_lv_nmos w=2.25u l=0.13u ad=0.765p pd=14.7u as=0.4275p ps=7.95u $ 15 access devices
-XPD0X qx  qbx VSS VSS sg13_lv_nmos w=4.50u l=0.13u ad=0.855p pd=10.2u as=1.53p   ps=19.2u $ 15 pull-downs
-XPD1X qbx qx  VSS VSS sg13_lv_nmos w=4.50u l=0.13u ad=0.855p pd=10.2u as=1.53p   ps=19.2u $ 15 pull-downs
-XPU0X qx  qbx VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ad=0.765p  pd=14.7u as=0.765p  ps=14.7u $ 15 pull-ups
-XPU1X qbx qx  VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ad=0.765p  pd=14.7u as=0.765p  ps=14.7u $ 15 pull-ups
+* Each device has 15 fingers of the cell's own width (w is the total width in
+* the kit's model card), so the width-dependent model terms and the mismatch
+* area are those of 15 cells. One 15 times wider finger leaks 0.61 of 15 cells
+* at ff, 100 C. Fingers are used rather than m=15, because m copies share one
+* mismatch draw.
+* The junctions are given as exactly 15 times those of bitcell.spice (the
+* pull-ups at 15 times the kit's default for one cell), because the kit's
+* ng=15 default merges the diffusion between fingers, which 15 separate cells
+* do not. They must follow the bitcell when it is resized.
+XPG0X BL   WLX qx   VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.765p pd=14.7u as=0.4275p ps=7.95u $ 15 access devices
+XPG1X BLB  WLX qbx  VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.765p pd=14.7u as=0.4275p ps=7.95u $ 15 access devices
+XPD0X qx   qbx VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=15 ad=0.855p pd=10.2u as=1.53p   ps=19.2u $ 15 pull-downs
+XPD1X qbx  qx  VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=15 ad=0.855p pd=10.2u as=1.53p   ps=19.2u $ 15 pull-downs
+XPU0X qx   qbx VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ng=15 ad=0.765p pd=14.7u as=0.765p  ps=14.7u $ 15 pull-ups
+XPU1X qbx  qx  VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ng=15 ad=0.765p pd=14.7u as=0.765p  ps=14.7u $ 15 pull-ups
 
-* bitline wire, 40 um
-CWBL  BL  VSS 8.00f
-CWBLB BLB VSS 8.00f
+* access fringe
+* The kit divides the outer fringe capacitance (cfrw) by ng, so a 15-finger
+* device carries the gate-to-drain fringe of one cell only, and the bitline
+* would miss 0.392 fF of the cells' 2.19 fF. The other 14 cells' share is
+* added from each bitline to the lumped wordline. The model term is linear
+* and the same at every corner, and it scales with the access width. The
+* storage nodes keep the shortfall, because the lumped cell is never
+* accessed.
+CFBL  BL  WLX 0.392f
+CFBLB BLB WLX 0.392f
+
+* bitline wire
+* Held at 0 fF while the slice is simulated from its schematic, which carries
+* no wire load either. The value is to be set from the drawn slice's
+* extraction.
+CWBL  BL  VSS 0f
+CWBLB BLB VSS 0f
 
 .ends column_lumped
