@@ -10,7 +10,7 @@ GENERATED := netlist/slice.spice netlist/bit.spice netlist/figmar.spice \
              benches/macro.sp benches/macro_screen.sp benches/access.sp \
              benches/leakage.sp benches/power_up.sp
 
-.PHONY: all netlists macro test signoff check pending clean
+.PHONY: all netlists macro test signoff check pending clean crossings
 
 all: netlists
 
@@ -58,6 +58,24 @@ doc/slice_layout.png: build/gds/slice.gds layout/plot.py
 
 macro: netlists
 	$(SIGNOFF) sim signoff/figmar.toml macro --corner tt
+
+# ----------------------------------------------------------------------------
+# Crossings of the supply and temperature ranges, outside CI
+# ----------------------------------------------------------------------------
+# Every process at both supply ends and both temperature ends, then a second
+# seed set for the cell benches. Logs and tables in build/crossings; the
+# results are recorded in doc/crossings.rst.
+
+CROSSING_BENCHES := rsnm wm split leakage column
+
+crossings: netlists layout
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim tools/crossings.toml $(CROSSING_BENCHES) --corner ss,ff,sf,fs \
+	    --at vdd=1.08,1.32 --at temp=0,100 --out build/crossings/main \
+	    > build/crossings/main.log 2>&1; status=$$?; cat build/crossings/main.log; exit $$status
+	$(SIGNOFF) sim tools/crossings.toml rsnm wm --corner ss,ff,sf,fs \
+	    --at vdd=1.08,1.32 --at temp=0,100 --seed 2 --out build/crossings/seed2 \
+	    > build/crossings/seed2.log 2>&1; status=$$?; cat build/crossings/seed2.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

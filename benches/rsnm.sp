@@ -10,10 +10,17 @@ figmar read static noise margin testbench
 * ----------------------------------------------------------------------------
 
 Vdd   vdd    0 {vdd}
-Vpre  pre_in 0 0
+Vpre  pre_in 0 {vdd}
 Vwl   wl_in  0 0
 
-* precharge held on
+* bitlines at VDD
+* The sweep is a DC picture of the cell at the wordline's rise, when both
+* bitlines still sit at their precharged level. Held through the precharge
+* devices alone, the read current would pull BL down to about 0.86 V at ff,
+* 1.08 V, 100 C and overstate the margin, so the precharge stays in place as
+* load but is switched off and the bitlines are held at VDD.
+Vbl   bl     0 {vdd}
+Vblb  blb    0 {vdd}
 Xpre_buf  preb pre_in vdd 0 sg13g2_buf_1
 Xpre      bl blb preb vdd precharge
 
@@ -21,10 +28,8 @@ Xpre      bl blb preb vdd precharge
 Xwl_buf   wlb wl_in vdd 0 sg13g2_buf_1
 Xwl       wlb wl vdd 0 wldrv
 
-* wire loads
+* wire load
 Cwl   wl  0 9.6f
-Cbl   bl  0 8f
-Cblb  blb 0 8f
 
 * ----------------------------------------------------------------------------
 * Cell under test

@@ -15,11 +15,17 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-DRAWS = 50
+OFFSET_DRAWS = 50
+SPLIT_DRAWS = 30
 SEARCH_RANGE_V = 0.1
 SEARCH_STEPS = 12
-READ_STOP_NS = 4.6
+READ_STOP_NS = 4.0
+SPLIT_STOP_NS = 3.0
 MINIMUM_SIGMA_MV = 0.5
+
+# screen guard: the tester's point against the field's two ends
+TESTER = (1.2, 27)
+FIELD = ((1.08, 0), (1.08, 100))
 
 
 class BenchError(Exception):
@@ -133,6 +139,17 @@ def mismatch_header(header, process, seed):
     return text
 
 
+def condition_header(header, vdd, temp):
+    """The header moved to another supply and temperature, same process and draw."""
+    text, count = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", header)
+    if count != 1:
+        raise BenchError(f"the header holds {count} .temp lines, not 1")
+    text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text)
+    if count != 1:
+        raise BenchError(f"the header holds {count} .param vdd lines, not 1")
+    return text
+
+
 def fill(template, fields):
     text = (BENCHES / template).read_text()
     for name, value in fields.items():
@@ -162,19 +179,24 @@ def simulate(folder, name, text):
 # Bench
 # ----------------------------------------------------------------------------
 
-def read(folder, fields, screen, vdd):
+def read(folder, fields, name, header_text, screen, vdd, stop_ns):
     """One read. Returns the split at the sense-amplifier inputs, CLK to SAE and CLK to Q."""
-    name = f"read_screen{screen}"
+    header_path = folder / f"{name}.h.spice"
+    header_path.write_text(header_text)
     waves_path = folder / f"{name}.waves"
     waves_path.unlink(missing_ok=True)
-    simulate(folder, name, fill("split_read.sp", fields | {"SCREEN": screen, "WAVES": waves_path.name, "STOP": f"{READ_STOP_NS}n"}))
+    simulate(folder, name, fill("split_read.sp", fields | {"HEADER": header_path.name, "SCREEN": screen,
+                                                          "WAVES": waves_path.name, "STOP": f"{stop_ns}n"}))
     waves = read_waves(waves_path)
     times = waves["time"]
     clock = crossing(times, waves["v(xrp.clk)"], vdd / 2)
     strobe = crossing(times, waves["v(sae)"], vdd / 2, after=clock)
     split = split_at_crossing(times, waves["v(sae)"], waves["v(sblb)"], waves["v(sbl)"], vdd / 2)
-    output = crossing(times, waves["v(q)"], vdd / 2, rising=False, after=clock)
-    return split, strobe - clock, output - clock
+    try:
+        output = crossing(times, waves["v(q)"], vdd / 2, rising=False, after=clock) - clock
+    except BenchError:
+        output = None
+    return split, strobe - clock, output
 
 
 def offset(folder, fields, header, process, seed):
@@ -183,30 +205,68 @@ def offset(folder, fields, header, process, seed):
     return flip_point(trials_of(simulate(folder, f"offset{seed}", text)))
 
 
+def guard(folder, fields, header, tag):
+    """Largest ratio of the screen split at the tester to the normal split in the field."""
+    vdd, temp = TESTER
+    screen, _, _ = read(folder, fields, f"guard_{tag}_tester", condition_header(header, vdd, temp), 1, vdd, SPLIT_STOP_NS)
+    normal = []
+    for vdd, temp in FIELD:
+        split, _, _ = read(folder, fields, f"guard_{tag}_{temp:g}c", condition_header(header, vdd, temp), 0, vdd, SPLIT_STOP_NS)
+        normal.append(split)
+    if min(normal) <= 0:
+        raise BenchError(f"the {tag} cell gives no normal split in the field ({min(normal) * 1e3:.1f} mV)")
+    return screen / min(normal), screen, normal
+
+
 def main():
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
     vdd, process = float(environment["SIGNOFF_VDD"]), environment["SIGNOFF_PROCESS"]
-    header = Path(environment["SIGNOFF_HEADER"])
-    fields = {"HEADER": header, "NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": ROOT,
+    header = Path(environment["SIGNOFF_HEADER"]).read_text()
+    fields = {"NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": ROOT,
               "STDCELL": Path(environment["PDK_ROOT"], STDCELL)}
 
-    split, sae, access = read(folder, fields, 0, vdd)
-    split_screen, sae_screen, _ = read(folder, fields, 1, vdd)
-    offsets = [offset(folder, fields, header.read_text(), process, seed) for seed in range(1, DRAWS + 1)]
+    # nominal cell at the run's own point
+    split, sae, access = read(folder, fields, "read_screen0", header, 0, vdd, READ_STOP_NS)
+    split_screen, sae_screen, _ = read(folder, fields, "read_screen1", header, 1, vdd, READ_STOP_NS)
+    if access is None:
+        raise BenchError("Q never fell in the nominal read")
+
+    # whole read path with mismatch, one seed a draw
+    splits = {}
+    for seed in range(1, SPLIT_DRAWS + 1):
+        splits[seed], _, _ = read(folder, fields, f"draw{seed}", mismatch_header(header, process, seed), 0, vdd, SPLIT_STOP_NS)
+    split_values = list(splits.values())
+    split_mean = statistics.mean(split_values)
+    split_sigma = sigma(split_values, MINIMUM_SIGMA_MV * 1e-3)
+
+    offsets = [offset(folder, fields, header, process, seed) for seed in range(1, OFFSET_DRAWS + 1)]
     offset_sigma = sigma(offsets, MINIMUM_SIGMA_MV * 1e-3)
 
-    # split at the sense-amplifier inputs, SBLB - SBL, at the 50% point of SAE
+    # screen guard, nominal cell and the weakest draw, same silicon at each point
+    weakest = min(splits, key=splits.get)
+    guard_nominal, _, _ = guard(folder, fields, header, "nominal")
+    guard_weakest, _, _ = guard(folder, fields, mismatch_header(header, process, weakest), "weakest")
+
     print(f"split_mv = {split * 1e3:.3f}")
     print(f"split_screen_mv = {split_screen * 1e3:.3f}")
+    print(f"split_mean_mv = {split_mean * 1e3:.3f}")
+    print(f"split_sigma_mv = {split_sigma * 1e3:.3f}")
+    print(f"split_min_mv = {splits[weakest] * 1e3:.3f}")
     print(f"offset_sigma_mv = {offset_sigma * 1e3:.3f}")
     print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.3f}")
-    print(f"split_ratio = {split / offset_sigma:.3f}")
+    print(f"split_ratio = {(split_mean - 3 * split_sigma) / offset_sigma:.3f}")
+    print(f"split_ratio_nominal = {split / offset_sigma:.3f}")
     print(f"split_ratio_screen = {split_screen / offset_sigma:.3f}")
+    print(f"screen_guard = {max(guard_nominal, guard_weakest):.4f}")
+    print(f"screen_guard_nominal = {guard_nominal:.4f}")
+    print(f"screen_guard_weakest = {guard_weakest:.4f}")
+    print(f"weakest_seed = {weakest}")
     print(f"t_clk_sae_ns = {sae * 1e9:.4f}")
     print(f"t_clk_sae_screen_ns = {sae_screen * 1e9:.4f}")
     print(f"t_clk_q_ns = {access * 1e9:.4f}")
-    print(f"draws = {len(offsets)}")
+    print(f"split_draws = {len(split_values)}")
+    print(f"offset_draws = {len(offsets)}")
 
 
 if __name__ == "__main__":

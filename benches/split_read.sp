@@ -9,7 +9,10 @@ split_read    one read of the lumped column on the real read path
 .include @STDCELL@
 .include @ROOT@/benches/read_path.spice
 .include @ROOT@/netlist/column_lumped.spice
-.option method=gear
+* Trapezoidal integration and a 5 ps step: against a reference run with gear,
+* reltol=1e-5 and a 1 ps step (ss, 100 C), the split at SAE moved 0.07 mV and
+* SAE 0.3 ps, at a fifth of the CPU time.
+.option method=trap
 
 * ----------------------------------------------------------------------------
 * Supplies and pins
@@ -100,7 +103,7 @@ Xwc13 vdda vdda wl0 wq13 wqb13 vdda 0 bitcell
 * Read
 * ----------------------------------------------------------------------------
 .save v(xrp.clk) v(xrp.clkd) v(xrp.wlen) v(sae) v(bl0) v(blb0) v(sbl) v(sblb) v(wl0) v(q)
-.tran 2p @STOP@
+.tran 5p @STOP@
 
 .control
 set wr_singlescale

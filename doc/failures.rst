@@ -81,3 +81,81 @@ at time zero, where the transient starts from the presets with ``uic`` and
 the decoder has not yet pulled the driver inputs high. After the first
 clock edge no unselected wordline rose above 6 mV (0.95 V run). The check
 now starts at the first CLK rise, as the row is written.
+
+8. Mux opened after the wordline
+================================
+
+With the sense chain shortened to fire about 0.2 ns after the wordline, the
+split at the sense inputs at ss, 0 C was only 91 mV while the bitlines had
+split by 255 mV. S0B, which opens the mux's PMOS, was driven by an inverter
+from S0 and loaded by sixteen PMOS gates, so it fell 150 ps after the
+wordline had risen, and until then both sense nodes floated at their
+precharged level. The select NAND and the S0 and S0B drivers were resized
+(S0B now 3 um and 6 um on four fingers), so S0B falls with the wordline. The
+split at the sense inputs rose to 155 mV. The remaining difference is the RC
+lag of the mux into the sense nodes while the bitline ramps.
+
+9. Offset from the sense equaliser
+==================================
+
+The sense precharge was first made to wait for SAE with an equaliser stack
+of one device on PREB and one on SAE. Its PREB device sat on the SBL side
+only, so the rising PREB coupled 9 mV more into SBL than into SBLB, and a
+read of 0 gave a 30% larger split than a read of 1. The equaliser was
+removed; both precharge devices pass one header device on SAE, and the two
+sense nodes now start equal to within 0.01 mV.
+
+10. Output latch waited for QEN
+===============================
+
+After the first output inverters were sped up, SAE to Q at ss, 0 C was still
+0.49 ns. QEN rose 180 ps after SAE and the latch's local enable phase 250 ps
+after it, so the resolved sense output waited for the enable. QEN now opens
+with the read clock, ahead of SAE. This is safe because the latch moves only
+on a falling sense output, and both outputs stay high until the amplifier
+has resolved. SAE to Q fell to 0.38 ns.
+
+11. Slow first output inverter
+==============================
+
+The senseamp's first output inverters had a 0.15 um PMOS to set a low
+switching point. Their output rose 150 ps after SAE at ss. The dip of the
+winning node at the tail's turn-on was measured at about 0.15 V, so the PMOS
+was widened to 0.6 um (switching point near 0.45 V), which still leaves that
+dip well clear.
+
+12. Layout generator and script traps
+=====================================
+
+The slice layout met these while it was first drawn:
+
+- Magic's MOS generator draws at the edit cell's origin, so devices piled up
+  on each other. Each size now goes into a cell of its own, placed with
+  ``getcell``.
+- ``load`` picked up stale ``.mag`` files of an earlier run and drew over
+  them. The script never saves ``.mag`` files and writes only GDS.
+- Creating a device cell switched the edit cell, so later wires and port
+  labels landed inside a device cell (M3.d errors, and LVS reported a port
+  without a label). Every device cell is now made before the top cell is
+  loaded.
+- With a bottom gate contact the generator does not centre source and drain
+  contacts on the device origin (160 M1.b errors). Their positions are now
+  read back from the drawn cell.
+- Minimum-area and spacing rules that Magic's own checks passed or flagged
+  late: pSD.j (tie to n-FET, cell widened to 4.20 um), M2.d (wordline via
+  pad, extended to 0.72 um), Act.d (n-well tie, widened to 0.41 um) and
+  pSD.k (KLayout only, substrate tie made 0.66 um tall).
+- The first planted layout fault moved a cell by 0.2 um, which pushed
+  diffusion under a neighbour's gate, and Magic's extraction had not ended
+  after 3 minutes, so the fault counted as not caught. A 0.02 um step opens
+  the bitlines without new devices and LVS reports it in seconds.
+
+13. Lumped bitline short of fringe capacitance
+==============================================
+
+With the lumped devices on fifteen fingers, the lumped bitline carried
+0.392 fF less than the fifteen cells (of 2.19 fF), because the kit divides
+the outer gate-to-drain fringe by ng. At ff the split error was 2.69% and the
+droop error 11.5%, so lumped_leakage failed. The missing fringe is added from
+each bitline to the lumped wordline, after which an AC run of the two
+bitlines agrees exactly.
