@@ -9,7 +9,7 @@ import pya
 
 gds = globals().get("gds", "build/gds/slice.gds")
 png = globals().get("png", "doc/slice_layout.png")
-width = int(globals().get("width", "260"))
+width = int(globals().get("width", "360"))
 area = globals().get("box", "")
 
 # GDS layer, colour

@@ -10,7 +10,8 @@ file mkdir $out
 # ----------------------------------------------------------------------------
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    box values [format %.3fum [expr {min($x0, $x1)}]] [format %.3fum [expr {min($y0, $y1)}]] \
+        [format %.3fum [expr {max($x0, $x1)}]] [format %.3fum [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -18,31 +19,29 @@ proc point {x y} {
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
 }
 
-# One cut with pads on both metals; each pad is long along its wire (v or h).
+# A square centred on x y, half its side given.
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Contact cut with its 0.07 um of diffusion or poly around it; metal is drawn
+# by the caller.
+proc cut {x y under cut} {
+    square $under $x $y 0.15
+    square $cut $x $y 0.08
+}
+
+# Via cut with its pads: each pad is long along its own direction (h or v).
 proc via {x y lower upper cut {lowerdir v} {upperdir v}} {
     foreach metal [list $lower $upper] dir [list $lowerdir $upperdir] {
         set side [expr {$metal eq "m1" ? 0.105 : 0.1}]
-        set long 0.145
         if {$dir eq "h"} {
-            rect $metal [expr {$x - $long}] [expr {$y - $side}] [expr {$x + $long}] [expr {$y + $side}]
+            rect $metal [expr {$x - 0.145}] [expr {$y - $side}] [expr {$x + 0.145}] [expr {$y + $side}]
         } else {
-            rect $metal [expr {$x - $side}] [expr {$y - $long}] [expr {$x + $side}] [expr {$y + $long}]
+            rect $metal [expr {$x - $side}] [expr {$y - 0.145}] [expr {$x + $side}] [expr {$y + 0.145}]
         }
     }
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc stack {x y from to} {
-    set metals {m1 m2 m3 m4}
-    set cuts {via1 via2 via3}
-    for {set i [lsearch $metals $from]} {$i < [lsearch $metals $to]} {incr i} {
-        via $x $y [lindex $metals $i] [lindex $metals [expr {$i + 1}]] [lindex $cuts $i]
-    }
-}
-
-proc contact {x y diffusion cut} {
-    point $x $y
-    sg13g2::draw_contact 0.16 0.16 0.07 0.05 0.16 $diffusion $cut m1
+    square $cut $x $y 0.1
 }
 
 proc pin {name layer x y} {
@@ -56,14 +55,14 @@ proc pin {name layer x y} {
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# Each size is drawn once by the kit generator into a cell of its own. The
-# periphery wiring reads its contact and gate-contact centres from the drawn
-# cell. The bitcell wiring is fitted by hand to its three sizes.
+# Each size is drawn once by the kit generator into a cell of its own, and
+# its contact and gate-contact centres are read back from the drawing.
 
 proc device {kind w l nf {gate bottom}} {
     global anchor
     set name [string map {. p} "${kind}_w${w}_l${l}_nf${nf}_$gate"]
     if {[info exists anchor($name)]} {return $name}
+    set parent [cellname list window]
     load $name
     set params [sg13g2::sg13_lv_${kind}_defaults]
     dict set params w $w
@@ -73,7 +72,7 @@ proc device {kind w l nf {gate bottom}} {
     dict set params viasrc 0
     dict set params viadrn 0
     dict set params viagate 0
-    dict set params topc 0
+    dict set params topc [expr {$gate eq "top"}]
     dict set params botc [expr {$gate eq "bottom"}]
     sg13g2::sg13_lv_${kind}_draw $params
     set cut [expr {$kind eq "nmos" ? "ndc" : "pdc"}]
@@ -81,11 +80,11 @@ proc device {kind w l nf {gate bottom}} {
     select area $cut
     set contacts [select bbox]
     select clear
-    select area [expr {$kind eq "nmos" ? "ndiff,ndc,poly,pc" : "pdiff,pdc,poly,pc"}]
-    set bbox [select bbox]
+    select area [expr {$kind eq "nmos" ? "ndiff,ndc,nmos" : "pdiff,pdc,pmos"}]
+    set diffusion [select bbox]
     select clear
     set gatey 0
-    if {$gate eq "bottom"} {
+    if {$gate ne "none"} {
         select area pc
         set gatey [expr {([lindex [select bbox] 1] + [lindex [select bbox] 3]) / 2.0}]
         select clear
@@ -93,8 +92,9 @@ proc device {kind w l nf {gate bottom}} {
     set left [expr {[lindex $contacts 0] + 0.08}]
     set pitch [expr {([lindex $contacts 2] - [lindex $contacts 0] - 0.16) / $nf}]
     set sdy [expr {([lindex $contacts 1] + [lindex $contacts 3]) / 2.0}]
-    set anchor($name) [dict create left $left pitch $pitch gatey $gatey sdy $sdy bbox $bbox \
-        half [expr {($w - 0.14) / 2.0}]]
+    set anchor($name) [dict create left $left pitch $pitch gatey $gatey sdy $sdy \
+        diffusion $diffusion]
+    load $parent
     return $name
 }
 
@@ -105,279 +105,205 @@ proc place {cell x y {orient 0}} {
 # ----------------------------------------------------------------------------
 # Bitcell
 # ----------------------------------------------------------------------------
-# The devices are turned by 90 degrees, so every gate runs along the wordline
-# and the bitline and ground contacts sit on the lower edge (y = 0), where the
-# mirrored neighbour shares them. The upper edge holds the VDDA contacts and
-# the n-well tie. Cross-coupling is on poly strips and Metal1.
+# Each access device shares one diffusion strip with its pull-down, with the
+# storage node contact between the two gates. The strips sit near the cell
+# sides and the pull-ups in the n-well between them. The left half is drawn
+# and repeated turned by 180 degrees about the cell centre. The lower edge
+# then holds VSS, the left pull-up source, the n-well tie and BLB, and the
+# upper edge BL, the right pull-up source and VSS, each shared with the
+# mirrored neighbour. Substrate ties run along both sides and are shared with
+# the next column.
 
-set cell(width)  4.20
-set cell(height) 2.33
-set cell(wordline) 0.47
-set cell(lines) {bl 0.68 blb 3.52 VDDA 1.2 VSS 2.1}
+set cell(width)    4.00
+set cell(height)   1.36
+set cell(strip)    0.64
+set cell(pullup)   1.56
+set cell(wordline) 1.05
+set cell(qbgate)   2.01
+
+# Draw a rectangle and its copy turned about the cell centre.
+proc both {layer x0 y0 x1 y1} {
+    global cell
+    set w $cell(width)
+    set h $cell(height)
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {$w - $x0}] [expr {$h - $y0}] [expr {$w - $x1}] [expr {$h - $y1}]
+}
+
+proc bothcut {x y under cut} {
+    global cell
+    cut $x $y $under $cut
+    cut [expr {$cell(width) - $x}] [expr {$cell(height) - $y}] $under $cut
+}
+
+proc bothvia {x y lower upper cut {lowerdir v} {upperdir v}} {
+    global cell
+    via $x $y $lower $upper $cut $lowerdir $upperdir
+    via [expr {$cell(width) - $x}] [expr {$cell(height) - $y}] $lower $upper $cut $lowerdir $upperdir
+}
 
 proc bitcell {} {
     global cell
     set w $cell(width)
     set h $cell(height)
-    set xa 0.67
-    set xb 1.47
-    set xc 2.73
-    set xd [expr {$w - $xa}]
-    set xm [expr {$w / 2.0}]
-    set yq 0.86
-    set yqb 1.26
-    set ywl $cell(wordline)
-    set pass [device nmos 0.15 0.13 1 none]
-    set down [device nmos 0.30 0.13 1 none]
-    set up   [device pmos 0.15 0.26 1 none]
+    set xs $cell(strip)
+    set xp $cell(pullup)
+    set xw $cell(wordline)
+    set xg $cell(qbgate)
+    set xr [expr {$w - $xp}]
+    set ym [expr {$h / 2.0}]
+    set up [device pmos 0.15 0.26 1 none]
 
     load bitcell
-    place $pass $xa 0.285 90
-    place $down $xb 0.255 90
-    place $up   $xb [expr {$h - 0.35}] 90
-    place $down $xc 0.255 90
-    place $up   $xc [expr {$h - 0.35}] 90
-    place $pass $xd 0.285 90
 
-    # wordline gates
-    rect poly 0.12 0.22 $xa 0.35
-    rect poly $xd 0.22 [expr {$w - 0.12}] 0.35
-    foreach x [list 0.27 [expr {$w - 0.27}]] {
-        contact $x 0.285 poly pc
-        rect m1 [expr {$x - 0.105}] 0.16 [expr {$x + 0.105}] 0.615
-        stack $x $ywl m1 m3
-        rect m2 [expr {$x - 0.1}] [expr {$ywl - 0.145}] [expr {$x + 0.1}] [expr {$ywl + 0.575}]
-    }
-    rect m3 0 [expr {$ywl - 0.1}] $w [expr {$ywl + 0.1}]
+    # access and pull-down strip
+    both ndiff [expr {$xs - 0.15}] -0.15 [expr {$xs + 0.15}] 0.69
+    both ndiff [expr {$xs - 0.075}] 0.69 [expr {$xs + 0.075}] $h
+    bothcut $xs 0 ndiff ndc
+    bothcut $xs 0.54 ndiff ndc
+    bothcut $xs $h ndiff ndc
 
-    # inverter gates and cross-coupling
-    set top [expr {$h - 0.35 + 0.13}]
-    rect poly [expr {$xb + 0.22}] 0.19 [expr {$xb + 0.35}] $top
-    rect poly [expr {$xc - 0.35}] 0.19 [expr {$xc - 0.22}] $top
-    contact [expr {$xb + 0.36}] $yqb poly pc
-    contact [expr {$xc - 0.36}] $yq poly pc
-    set low [expr {$h - 0.70 + 0.13}]
-    rect m1 [expr {$xa - 0.08}] 0.44 [expr {$xb + 0.08}] 0.64
-    rect m1 [expr {$xb - 0.08}] 0.38 [expr {$xb + 0.08}] $low
-    rect m1 [expr {$xb - 0.08}] [expr {$yq - 0.08}] [expr {$xc - 0.28}] [expr {$yq + 0.08}]
-    rect m1 [expr {$xc - 0.08}] 0.44 [expr {$xd + 0.08}] 0.64
-    rect m1 [expr {$xc - 0.08}] 0.38 [expr {$xc + 0.08}] $low
-    rect m1 [expr {$xb + 0.28}] [expr {$yqb - 0.08}] [expr {$xc + 0.08}] [expr {$yqb + 0.08}]
+    # pull-ups
+    place $up $xp 0.35 90
+    place $up $xr [expr {$h - 0.35}] 270
+
+    # access gates and wordline contacts
+    both poly [expr {$xs - 0.255}] [expr {$h - 0.35}] [expr {$xw + 0.15}] [expr {$h - 0.22}]
+    bothcut $xw [expr {$h - 0.285}] poly pc
+    both m1 [expr {$xw - 0.115}] [expr {$h - 0.46}] [expr {$xw + 0.145}] [expr {$h - 0.11}]
+    bothvia $xw [expr {$h - 0.285}] m1 m2 via1
+    both m2 [expr {$xw - 0.1}] [expr {$ym - 0.19}] [expr {$xw + 0.1}] [expr {$h - 0.14}]
+    bothvia $xw $ym m2 m3 via2 v h
+    rect m3 0 [expr {$ym - 0.1}] $w [expr {$ym + 0.1}]
+
+    # inverter gates
+    # QB is contacted left of the n-well tie, not under the right pull-up,
+    # so the tie fits on the lower edge; Q is contacted over the left pull-up.
+    both poly [expr {$xs - 0.33}] 0.22 [expr {$xp - 0.255}] 0.35
+    rect poly [expr {$xp - 0.255}] 0.22 [expr {$xg + 0.15}] 0.48
+    cut $xg 0.285 poly pc
+    rect poly [expr {$xr - 0.255}] [expr {$h - 0.48}] [expr {$xr + 0.255}] [expr {$h - 0.22}]
+    rect poly [expr {$xp - 0.15}] [expr {$h - 0.35}] [expr {$xr - 0.255}] [expr {$h - 0.22}]
+    cut $xp [expr {$h - 0.285}] poly pc
+
+    # storage nodes
+    rect m1 [expr {$xs - 0.13}] 0.46 [expr {$xp + 0.08}] 0.62
+    rect m1 [expr {$xp - 0.08}] 0.46 [expr {$xp + 0.08}] [expr {$h - 0.155}]
+    rect m1 [expr {$xg - 0.08}] 0.155 [expr {$xg + 0.08}] [expr {$h - 0.62}]
+    rect m1 [expr {$xg - 0.08}] [expr {$h - 0.78}] [expr {$xr + 0.08}] [expr {$h - 0.62}]
+    rect m1 [expr {$xr - 0.08}] [expr {$h - 0.78}] [expr {$xr + 0.08}] [expr {$h - 0.46}]
+    rect m1 [expr {$xr - 0.08}] [expr {$h - 0.62}] [expr {$w - $xs + 0.13}] [expr {$h - 0.46}]
 
     # bitlines
-    foreach {x line} [list $xa [dict get $cell(lines) bl] $xd [dict get $cell(lines) blb]] {
-        via $x 0 m1 m2 via1
-        rect m1 [expr {$x - 0.105}] -0.215 [expr {$x + 0.105}] 0.215
-        rect m2 [expr {$line - 0.1}] 0 [expr {$line + 0.1}] $h
+    both m1 [expr {$xs - 0.11}] [expr {$h - 0.205}] [expr {$xs + 0.11}] [expr {$h + 0.205}]
+    bothvia $xs $h m1 m2 via1
+    both m2 [expr {$xs - 0.1}] -0.145 [expr {$xs + 0.1}] [expr {$h + 0.145}]
+
+    # ground: side ties, Metal2 and Metal3 rails
+    both psd -0.15 -0.15 0.15 [expr {$h + 0.15}]
+    bothcut 0 0 psd psc
+    both m1 -0.155 -0.105 [expr {$xs + 0.13}] 0.105
+    bothvia 0 0 m1 m2 via1
+    both m2 -0.1 -0.145 0.1 [expr {$h + 0.145}]
+    foreach y [list 0 $h] {
+        foreach x [list 0 $w] {via $x $y m2 m3 via2 v h}
+        rect m3 -0.145 [expr {$y - 0.1}] [expr {$w + 0.145}] [expr {$y + 0.1}]
     }
 
-    # ground: substrate tie, Metal2 down the column, Metal3 along the shared edge
-    contact $xm 0 psd psc
-    rect psd [expr {$xm - 0.15}] -0.33 [expr {$xm + 0.15}] 0.33
-    rect m1 [expr {$xb - 0.08}] -0.13 [expr {$xc + 0.08}] 0.13
-    stack $xm 0 m1 m3
-    rect m2 [expr {$xm - 0.1}] 0 [expr {$xm + 0.1}] $h
-    rect m3 0 -0.1 $w 0.1
+    # VDDA: n-well, tie and Metal2
+    rect nwell 1.10 -0.46 [expr {$w - 1.10}] [expr {$h + 0.46}]
+    rect nsd [expr {$xr - 0.205}] -0.15 [expr {$xr + 0.205}] 0.15
+    square nsc $xr 0 0.08
+    rect m1 [expr {$xr - 0.145}] -0.16 [expr {$xr + 0.145}] 0.16
+    via $xr 0 m1 m2 via1
+    bothvia $xp 0 m1 m2 via1
+    both m1 [expr {$xp - 0.145}] -0.16 [expr {$xp + 0.145}] 0.16
+    both m2 [expr {$xp - 0.1}] -0.145 [expr {$xp + 0.1}] [expr {$h + 0.145}]
+    rect m2 [expr {$xp - 0.1}] [expr {$ym - 0.1}] [expr {$xr + 0.1}] [expr {$ym + 0.1}]
 
-    # VDDA: n-well tie and rail on the upper edge, Metal2 down the column
-    rect nwell 0 [expr {$h - 1.21}] $w [expr {$h + 0.46}]
-    contact $xm $h nsd nsc
-    rect nsd [expr {$xm - 0.205}] [expr {$h - 0.15}] [expr {$xm + 0.205}] [expr {$h + 0.15}]
-    rect m1 0 [expr {$h - 0.15}] $w [expr {$h + 0.15}]
-    set x [dict get $cell(lines) VDDA]
-    via $x $h m1 m2 via1
-    rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $h
-
-    pin BL   m2 [dict get $cell(lines) bl] 1.0
-    pin BLB  m2 [dict get $cell(lines) blb] 1.0
-    pin WL   m3 $xm $ywl
-    pin Q    m1 $xb 1.1
-    pin QB   m1 $xc 1.0
-    pin VDDA m1 0.3 $h
-    pin VSS  m2 $xm 1.0
+    pin BL   m2 $xs 0.3
+    pin BLB  m2 [expr {$w - $xs}] 0.3
+    pin WL   m3 [expr {$w / 2.0}] $ym
+    pin Q    m1 $xp 0.9
+    pin QB   m1 $xg 0.4
+    pin VDDA m2 $xp 0.3
+    pin VSS  m2 0 0.7
     return bitcell
 }
 
 # ----------------------------------------------------------------------------
-# Periphery table
+# Periphery helpers
 # ----------------------------------------------------------------------------
-# Rows from the array down, each of one kind. A device is {name kind w l
-# fingers contacts gates}, with w per finger and the nets of its diffusion
-# contacts from left to right; a tie is {tie kind net}. The input pair is one
-# strip of four fingers, XNL XNLB XNLB XNL. Its dummies sit on diffusion of
-# their own with every terminal on VSS, so that LVS drops them; sharing the
-# strip's outer contacts would leave them as real devices on SBL.
 
-set global {PREB SAE S0 S0B S1 S1B WSEL0 WSEL1 VDD VDDA VSS}
-
-set rows {
-    {pmos {
-        {XPBL0   pmos 0.50 0.13 1 {bl0 VDDA}   {PREB}}
-        {XPEQ0   pmos 0.30 0.13 1 {bl0 blb0}   {PREB}}
-        {XPBLB0  pmos 0.50 0.13 1 {VDDA blb0}  {PREB}}
-        {tie     ntap VDDA}
-        {XPBL1   pmos 0.50 0.13 1 {bl1 VDDA}   {PREB}}
-        {XPEQ1   pmos 0.30 0.13 1 {bl1 blb1}   {PREB}}
-        {XPBLB1  pmos 0.50 0.13 1 {VDDA blb1}  {PREB}}
-    }}
-    {nmos {
-        {XNBL0   nmos 0.60 0.13 1 {bl0 DW}     {WSEL0}}
-        {XNBLB0  nmos 0.60 0.13 1 {DWB blb0}   {WSEL0}}
-        {XNBL1   nmos 0.60 0.13 1 {bl1 DW}     {WSEL1}}
-        {XNBLB1  nmos 0.60 0.13 1 {DWB blb1}   {WSEL1}}
-        {tie     ptap VSS}
-        {XNSO    nmos 0.40 0.13 1 {SO VSS}     {sbln}}
-        {XNSOB   nmos 0.40 0.13 1 {VSS SOB}    {sblbn}}
-    }}
-    {nmos {
-        {XN0     nmos 0.30 0.13 1 {bl0 sbl}    {S0}}
-        {XNB0    nmos 0.30 0.13 1 {blb0 sblb}  {S0}}
-        {XN1     nmos 0.30 0.13 1 {bl1 sbl}    {S1}}
-        {XNB1    nmos 0.30 0.13 1 {blb1 sblb}  {S1}}
-        {tie     ptap VSS}
-        {XNDT    nmos 0.60 0.13 1 {sbln VSS}   {sbl}}
-        {XNDTB   nmos 0.60 0.13 1 {VSS sblbn}  {sblb}}
-    }}
-    {pmos {
-        {XP0     pmos 0.60 0.13 1 {bl0 sbl}    {S0B}}
-        {XPB0    pmos 0.60 0.13 1 {blb0 sblb}  {S0B}}
-        {XP1     pmos 0.60 0.13 1 {bl1 sbl}    {S1B}}
-        {XPB1    pmos 0.60 0.13 1 {blb1 sblb}  {S1B}}
-        {tie     ntap VDD}
-        {XPDT    pmos 0.15 0.13 1 {sbln VDD}   {sbl}}
-        {XPDTB   pmos 0.15 0.13 1 {VDD sblbn}  {sblb}}
-    }}
-    {pmos {
-        {XPL     pmos 0.60 0.15 1 {sbl VDD}    {sblb}}
-        {XPLB    pmos 0.60 0.15 1 {VDD sblb}   {sbl}}
-        {tie     ntap VDD}
-        {XPSH    pmos 0.80 0.13 1 {prail VDD}  {SAE}}
-        {XPPR    pmos 0.40 0.13 1 {sbl prail}  {PREB}}
-        {XPPRB   pmos 0.40 0.13 1 {prail sblb} {PREB}}
-    }}
-    {pmos {
-        {XPEQ    pmos 0.40 0.13 1 {sbl eqm}    {PREB}}
-        {XPEQS   pmos 0.40 0.13 1 {eqm sblb}   {SAE}}
-        {tie     ntap VDD}
-        {XPSO    pmos 0.60 0.13 1 {SO VDD}     {sbln}}
-        {XPSOB   pmos 0.60 0.13 1 {VDD SOB}    {sblbn}}
-    }}
-    {nmos {
-        {dummy   nmos 0.80 0.15 1 {VSS VSS}    {VSS}}
-        {pair    nmos 0.80 0.15 4 {sbl tail sblb tail sbl} {sblb sbl sbl sblb}}
-        {dummy   nmos 0.80 0.15 1 {VSS VSS}    {VSS}}
-        {tie     ptap VSS}
-        {XNT     nmos 2.00 0.13 1 {tail VSS}   {SAE}}
-    }}
+# Place a device with its first contact at x and its diffusion's lower edge
+# at y. Returns the contact and gate x lists, their y and the diffusion edges.
+proc mos {kind w l nf x y {gate bottom}} {
+    global anchor
+    set dev [device $kind $w $l $nf $gate]
+    set a $anchor($dev)
+    set ox [expr {$x - [dict get $a left]}]
+    set oy [expr {$y - [lindex [dict get $a diffusion] 1]}]
+    place $dev $ox $oy
+    set step [dict get $a pitch]
+    set contacts {}
+    set gates {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend contacts [expr {$x + $i * $step}]}
+    for {set i 0} {$i < $nf} {incr i} {lappend gates [expr {$x + ($i + 0.5) * $step}]}
+    return [dict create c $contacts g $gates cy [expr {$oy + [dict get $a sdy]}] \
+        gy [expr {$oy + [dict get $a gatey]}] bottom $y top [expr {$y + $w}]]
 }
 
-# ----------------------------------------------------------------------------
-# Wiring
-# ----------------------------------------------------------------------------
-# Each row has a group of Metal3 tracks above it for its diffusion nets and
-# one below it for its gate nets, one track a net, reached by straight Metal2
-# risers. A net with tracks in more than one group gets a Metal4 spine of its
-# own through all of them.
-
-set pitch(track) 0.42
-set pitch(entry) 0.30
-
-# The ties are longer than their contact: a substrate tie needs 0.25 um2 of
-# pSD (pSD.k) and an n-well tie 0.122 um2 of diffusion (Act.d).
-proc tie {kind x y} {
-    if {$kind eq "ptap"} {
-        contact $x $y psd psc
-        rect psd [expr {$x - 0.15}] [expr {$y - 0.33}] [expr {$x + 0.15}] [expr {$y + 0.33}]
-    } else {
-        contact $x $y nsd nsc
-        rect nsd [expr {$x - 0.15}] [expr {$y - 0.225}] [expr {$x + 0.15}] [expr {$y + 0.225}]
-    }
+# Minimum-width wires, horizontal and vertical.
+proc hwire {layer y x0 x1} {
+    set half [expr {$layer eq "m1" ? 0.08 : 0.1}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
-# Metal1 pad and via from a diffusion contact up, or from a gate contact down.
-# The Metal2 from the via to its track is at least 0.72 um long, which the
-# track placement ensures, for the Metal2 area rule (M2.d).
-proc riser {x y half up} {
-    if {$up} {
-        rect m1 [expr {$x - 0.105}] [expr {$y - $half}] [expr {$x + 0.105}] [expr {$y + 0.45}]
-        via $x [expr {$y + 0.3}] m1 m2 via1
-    } else {
-        rect m1 [expr {$x - 0.105}] [expr {$y - 0.35}] [expr {$x + 0.105}] [expr {$y + 0.08}]
-        via $x [expr {$y - 0.205}] m1 m2 via1
-    }
+proc vwire {layer x y0 y1} {
+    set half [expr {$layer eq "m1" ? 0.08 : 0.1}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
-# Lay out one row left to right, centred in the slice. Returns the placements,
-# the terminals {up net x dy half} with dy from the row line, and the extent.
-proc layrow {entries width} {
-    global anchor pitch
-    set total [expr {-$pitch(entry)}]
-    foreach entry $entries {
-        lassign $entry name kind w l nf
-        if {$name eq "tie"} {
-            set size 0.30
-        } else {
-            set bbox [dict get $anchor([device $kind $w $l $nf]) bbox]
-            set size [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-        }
-        set total [expr {$total + $size + $pitch(entry)}]
-    }
-    set x [expr {($width - $total) / 2.0}]
-    set placed {}
-    set terminals {}
-    set top 0.33
-    set bottom -0.33
-    set lowgate 0
-    set highsd 0
-    foreach entry $entries {
-        lassign $entry name kind w l nf contacts gates
-        if {$name eq "tie"} {
-            set net $w
-            lappend placed [list tie $kind [expr {$x + 0.15}]]
-            lappend terminals [list 1 $net [expr {$x + 0.15}] 0 0.08]
-            set x [expr {$x + 0.30 + $pitch(entry)}]
-            continue
-        }
-        set dev [device $kind $w $l $nf]
-        set a $anchor($dev)
-        set bbox [dict get $a bbox]
-        set origin [expr {$x - [lindex $bbox 0]}]
-        lappend placed [list dev $dev $origin]
-        set half [expr {max(0.08, [dict get $a half])}]
-        set step [dict get $a pitch]
-        set left [expr {$origin + [dict get $a left]}]
-        set gatey [dict get $a gatey]
-        set sdy [dict get $a sdy]
-        for {set i 0} {$i <= $nf} {incr i} {
-            lappend terminals [list 1 [lindex $contacts $i] [expr {$left + $i * $step}] $sdy $half]
-        }
-        for {set i 0} {$i < $nf} {incr i} {
-            lappend terminals [list 0 [lindex $gates $i] [expr {$left + ($i + 0.5) * $step}] $gatey 0]
-        }
-        set top [expr {max($top, [lindex $bbox 3])}]
-        set bottom [expr {min($bottom, [lindex $bbox 1])}]
-        set lowgate [expr {min($lowgate, $gatey)}]
-        set highsd [expr {max($highsd, $sdy)}]
-        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $pitch(entry)}]
-    }
-    return [list $placed $terminals $top $bottom $lowgate $highsd]
+proc polycut {x y} {
+    cut $x $y poly pc
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
 }
 
 # ----------------------------------------------------------------------------
 # Slice
 # ----------------------------------------------------------------------------
-# Rows of the array are mirrored in pairs: even rows are flipped, so rows 2k
-# and 2k+1 share the bitline and ground contacts and rows 2k+1 and 2k+2 share
-# the VDDA edge. Tracks of the nets in the global list run the full width, so
-# that slices abut; the others end at their last connection.
+# Even rows of the array are flipped, so the array foot at y = 0 is the upper
+# edge of row 0. Each column has its precharge, write drivers and mux on its
+# straight bitlines below the foot, and the sense amplifier spans both
+# columns. Selects run as full Metal1 lines between the device rows. Column 0
+# is contacted below a row and column 1 above it, so one row serves both.
+
+# lower edge of each row's diffusion
+set row(precharge) -1.27
+set row(write)     -2.79
+set row(nmux)      -3.87
+set row(pmux)      -5.25
+set row(reset)     -6.43
+set row(load)      -7.79
+set row(pair)      -9.41
+set row(tail)      -11.64
+
+# sense lines on Metal3
+set sense(sbl)  -5.60
+set sense(sblb) -6.05
+
+# Metal1 lines along the slice
+
+set lines {
+    VDDA  -0.50  PREB  -1.49  WSEL1 -1.97  WSEL0 -3.01  S1  -3.35
+    S0    -4.09  S1B   -4.43  S0B   -5.47  VDD   -6.98  SAE -11.86  VSS -12.27
+}
 
 proc slice {} {
-    global cell rows global pitch
+    global cell row lines sense
     set w $cell(width)
     set h $cell(height)
     set width [expr {2 * $w}]
-    set layouts {}
-    foreach row $rows {lappend layouts [layrow [lindex $row 1] $width]}
     load slice
 
     # array
@@ -391,137 +317,274 @@ proc slice {} {
         }
     }
 
-    # array lines down to their tracks
-    set lines [dict create]
-    foreach c {0 1} {
-        foreach {name x} $cell(lines) {
-            set net [expr {$name in {bl blb} ? "$name$c" : $name}]
-            dict lappend lines $net [expr {$c * $w + $x}]
-        }
+    # rails, select lines and wells
+    set widths {VDDA 0.1 VDD 0.1 VSS 0.11 SAE 0.105}
+    foreach {name y} $lines {
+        set half [expr {[dict exists $widths $name] ? [dict get $widths $name] : 0.08}]
+        rect m1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        set line($name) $y
     }
-    set groups {}
-    set y -0.7
-    dict for {net xs} $lines {
-        foreach x $xs {
-            rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] 0
-            via $x $y m2 m3 via2 v h
-        }
-        lappend groups [list $net $y $xs]
-        set y [expr {$y - $pitch(track)}]
-    }
-    set last [expr {$y + $pitch(track)}]
+    rect nwell 0 -1.58 $width -0.46
+    rect nwell 0 -8.30 $width -4.18
 
-    # periphery rows
-    foreach row $rows layout $layouts {
-        set kind [lindex $row 0]
-        lassign $layout placed terminals top bottom lowgate highsd
-        set tracks [dict create]
-        set gates [dict create]
-        foreach t $terminals {
-            lassign $t up net x
-            if {$up} {dict lappend tracks $net $x} else {dict lappend gates $net $x}
-        }
-        set y [expr {$last - 0.6}]
-        set level [dict create]
-        dict for {net xs} $tracks {
-            dict set level $net $y
-            lappend groups [list $net $y $xs]
-            set y [expr {$y - $pitch(track)}]
-        }
-        set yrow [expr {$y + $pitch(track) - max($top + 0.3, $highsd + 0.73)}]
+    # ------------------------------------------------------------------------
+    # Column periphery
+    # ------------------------------------------------------------------------
+    for {set c 0} {$c < 2} {incr c} {
+        set x [expr {$c * $w}]
+        set side [expr {$c == 0 ? "bottom" : "top"}]
+        set bl  [expr {$x + 0.64}]
+        set blb [expr {$x + $w - 0.64}]
+        set sbl  [expr {$bl + 0.51}]
+        set sblb [expr {$blb - 0.51}]
 
-        foreach item $placed {
-            lassign $item type what x
-            if {$type eq "tie"} {tie $what $x $yrow} else {place $what $x $yrow}
+        # precharge and equaliser
+        set pbl [mos pmos 0.5 0.13 1 $bl $row(precharge)]
+        set peq [mos pmos 0.3 0.13 1 [expr {$x + 1.745}] $row(precharge)]
+        mos pmos 0.5 0.13 1 $sblb $row(precharge)
+        set cy [dict get $pbl cy]
+        set ey [dict get $peq cy]
+        foreach xv [list [expr {$x + 1.56}] [expr {$x + 2.44}]] {
+            vwire m2 $xv -0.645 0
+            via $xv $line(VDDA) m1 m2 via1
         }
-        if {$kind eq "pmos"} {
-            rect nwell 0 [expr {$yrow + $bottom - 0.13}] $width [expr {$yrow + $top + 0.13}]
+        foreach xv [list $sbl $sblb] {vwire m1 $xv $cy $line(VDDA)}
+        foreach xv [list $bl $blb] {via $xv $cy m1 m2 via1}
+        foreach xv [list [expr {$x + 1.745}] [expr {$x + 2.255}]] {
+            via $xv $ey m1 m2 via1 h
+            rect m1 [expr {$xv - 0.12}] [expr {$ey - 0.105}] [expr {$xv + 0.12}] -0.83
         }
+        rect m2 [expr {$bl - 0.1}] [expr {$ey - 0.1}] [expr {$x + 1.845}] [expr {$cy + 0.1}]
+        rect m2 [expr {$x + 2.155}] [expr {$ey - 0.1}] [expr {$blb + 0.1}] [expr {$cy + 0.1}]
 
-        set y [expr {$yrow + min($bottom - 0.3, $lowgate - 0.635)}]
-        dict for {net xs} $gates {
-            dict set level gate,$net $y
-            lappend groups [list $net $y $xs]
-            set y [expr {$y - $pitch(track)}]
-        }
-        set last [expr {$y + $pitch(track)}]
+        # write drivers, data on Metal3
+        set nbl [mos nmos 0.6 0.13 1 $bl $row(write) $side]
+        mos nmos 0.6 0.13 1 $sblb $row(write) $side
+        set cy [dict get $nbl cy]
+        set wy $cy
+        foreach xv [list $bl $sbl $sblb $blb] {via $xv $cy m1 m2 via1}
+        via $sbl [expr {$cy + 0.25}] m2 m3 via2 v h
+        rect m2 [expr {$sbl - 0.14}] [expr {$cy - 0.145}] [expr {$sbl + 0.14}] [expr {$cy + 0.395}]
+        via $sblb [expr {$cy - 0.25}] m2 m3 via2 v h
+        rect m2 [expr {$sblb - 0.14}] [expr {$cy - 0.395}] [expr {$sblb + 0.14}] [expr {$cy + 0.145}]
 
-        foreach t $terminals {
-            lassign $t up net x dy half
-            if {$up} {
-                set yt [dict get $level $net]
-                riser $x [expr {$yrow + $dy}] $half 1
-                rect m2 [expr {$x - 0.1}] [expr {$yrow + $dy + 0.155}] [expr {$x + 0.1}] [expr {$yt + 0.145}]
-            } else {
-                set yt [dict get $level gate,$net]
-                riser $x [expr {$yrow + $dy}] 0 0
-                rect m2 [expr {$x - 0.1}] [expr {$yt - 0.145}] [expr {$x + 0.1}] [expr {$yrow + $dy - 0.06}]
+        # mux, NMOS then PMOS
+        # The narrow NMOS have their via pads stretched outwards to meet the
+        # Metal1 area rule (M1.d).
+        foreach name {nmux pmux} kind {nmos pmos} size {0.3 0.6} {
+            set left [mos $kind $size 0.13 1 $bl $row($name) $side]
+            mos $kind $size 0.13 1 $sblb $row($name) $side
+            set cy [dict get $left cy]
+            foreach xv [list $bl $sbl $sblb $blb] out {-1 1 -1 1} {
+                if {$size < 0.5} {
+                    via $xv $cy m1 m2 via1 h
+                    rect m1 [expr {$xv - 0.145 * $out}] [expr {$cy - 0.105}] \
+                        [expr {$xv + 0.45 * $out}] [expr {$cy + 0.105}]
+                } else {
+                    via $xv $cy m1 m2 via1
+                }
             }
-            via $x $yt m2 m3 via2 v h
+            set my($name) $cy
         }
-    }
+        vwire m2 $bl [expr {$my(pmux) - 0.145}] 0
+        vwire m2 $blb [expr {$my(pmux) - 0.145}] 0
 
-    # Metal4 spines, one slot each, local nets nearest their connections
-    set slots {}
-    for {set x 0.35} {$x <= $width - 0.35} {set x [expr {$x + $pitch(track)}]} {lappend slots $x}
-    set levels [dict create]
-    foreach g $groups {
-        lassign $g net y xs
-        dict lappend levels $net [list $y $xs]
+        # mux outputs down to the sense lines
+        vwire m2 $sbl [expr {$sense(sbl) - 0.145}] [expr {$my(nmux) + 0.145}]
+        vwire m2 $sblb [expr {$sense(sblb) - 0.145}] [expr {$my(nmux) + 0.145}]
+        via $sbl $sense(sbl) m2 m3 via2 v h
+        via $sblb $sense(sblb) m2 m3 via2 v h
+        set lane(dw$c) $sbl
+        set lane(dwb$c) $sblb
     }
-    set spine [dict create]
-    set order [concat [lsort [dict keys $levels]] $global]
-    foreach net $order {
-        if {[dict exists $spine $net] || [llength [dict get $levels $net]] < 2} continue
-        set all {}
-        foreach level [dict get $levels $net] {set all [concat $all [lindex $level 1]]}
-        set mean [expr {[tcl::mathop::+ {*}$all] / double([llength $all])}]
-        set best -1
-        foreach slot $slots {
-            if {$best < 0 || abs($slot - $mean) < abs($best - $mean)} {set best $slot}
-        }
-        if {$best < 0} {error "no spine slot left for $net"}
-        set slots [lsearch -all -inline -not -exact $slots $best]
-        dict set spine $net $best
-        set ys {}
-        foreach level [dict get $levels $net] {
-            set y [lindex $level 0]
-            lappend ys $y
-            via $best $y m3 m4 via3 h v
-        }
-        rect m4 [expr {$best - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] \
-            [expr {$best + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
-    }
+    rect m3 [expr {$lane(dw0) - 0.145}] [expr {$wy + 0.15}] [expr {$lane(dw1) + 0.145}] [expr {$wy + 0.35}]
+    rect m3 [expr {$lane(dwb0) - 0.145}] [expr {$wy - 0.35}] [expr {$lane(dwb1) + 0.145}] [expr {$wy - 0.15}]
+    rect m3 1.005 [expr {$sense(sbl) - 0.1}] 5.655 [expr {$sense(sbl) + 0.1}]
+    rect m3 2.705 [expr {$sense(sblb) - 0.1}] 6.995 [expr {$sense(sblb) + 0.1}]
 
-    # Metal3 tracks
-    set start [dict create]
-    foreach g $groups {
-        lassign $g net y xs
-        if {[dict exists $spine $net]} {lappend xs [dict get $spine $net]}
-        if {$net in $global} {
-            set x0 0
-            set x1 $width
-        } else {
-            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
-            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
-            if {$x1 - $x0 < 0.8} {set x1 [expr {$x0 + 0.8}]}
-        }
-        rect m3 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
-        if {![dict exists $start $net]} {dict set start $net [list [expr {$x0 + 0.02}] $y]}
+    # ------------------------------------------------------------------------
+    # Sense amplifier
+    # ------------------------------------------------------------------------
+    # The latch loads stand over the left half of the input pair (XNLB XNL
+    # XNL XNLB). The outer fingers take sbl above the pair, the inner ones
+    # sblb below it. Output inverters are on the left, the precharge over the
+    # loads and its header on the right.
+    set pair   [mos nmos 0.8 0.15 4 4.47 $row(pair) none]
+    set dleft  [mos nmos 0.8 0.15 1 3.43 $row(pair) none]
+    set dright [mos nmos 0.8 0.15 1 7.10 $row(pair) none]
+    set load   [mos pmos 0.6 0.15 2 4.47 $row(load) none]
+    set reset  [mos pmos 0.4 0.13 2 4.49 $row(reset) top]
+    set head   [mos pmos 0.8 0.13 1 6.65 [expr {$row(load) - 0.2}] bottom]
+    set tail   [mos nmos 1.5 0.13 2 5.02 $row(tail) bottom]
+    set pout   [mos pmos 0.6 0.13 2 0.37 $row(load) none]
+    set pfirst [mos pmos 0.6 0.13 2 1.90 $row(load) none]
+    set nout   [mos nmos 0.4 0.13 2 0.37 [expr {$row(pair) + 0.4}] none]
+    set nfirst [mos nmos 0.6 0.13 2 1.90 [expr {$row(pair) + 0.2}] none]
+    lassign [dict get $pair c] c0 c1 c2 c3 c4
+    lassign [dict get $pair g] g1 g2 g3 g4
+    set ntop [dict get $pair top]
+    set nbot [dict get $pair bottom]
+    set ncy  [dict get $pair cy]
+    set ptop [dict get $load top]
+    set pbot [dict get $load bottom]
+    set pcy  [dict get $load cy]
+    set rcy  [dict get $reset cy]
+    set above [expr {$ntop + 0.22}]
+    set below [expr {$nbot - 0.22}]
+
+    # latch
+    foreach g [dict get $load g] {
+        rect poly [expr {$g - 0.075}] $ntop [expr {$g + 0.075}] $pbot
+    }
+    foreach g [list $g1 $g4] {polycut $g $above}
+    hwire m1 $above [expr {$g1 - 0.13}] [expr {$g4 + 0.13}]
+    vwire m1 $c2 [expr {$ntop - 0.07}] [expr {$pbot + 0.07}]
+    foreach g [list $g2 $g3] {polycut $g $below}
+    hwire m1 $below [expr {$c0 - 0.08}] [expr {$c4 + 0.08}]
+    vwire m1 $c4 [expr {$below - 0.08}] [expr {$nbot + 0.07}]
+
+    # tail
+    set tcy [dict get $tail cy]
+    lassign [dict get $tail c] t0 tv t1
+    foreach xp [list $c1 $c3] xn [list $t0 $t1] {
+        via $xp $ncy m1 m2 via1
+        via $xn $tcy m1 m2 via1
+        rect m2 [expr {min($xp, $xn) - 0.1}] [expr {$tcy - 0.145}] \
+            [expr {max($xp, $xn) + 0.1}] [expr {$ncy + 0.145}]
+    }
+    rect m2 [expr {$c1 - 0.1}] -10.40 [expr {$c3 + 0.11}] -10.20
+    via $tv $tcy m1 m2 via1
+    vwire m2 $tv [expr {$line(VSS) - 0.145}] [expr {$tcy + 0.145}]
+
+    # sense nodes to Metal3
+    # sblb rises from the pair's first contact, sbl from the loads' drain
+    # over the pair's centre contact; both pass the precharge drains.
+    lassign [dict get $reset c] rise(sblb) prail rise(sbl)
+    foreach yv [list $ncy $pcy] {via $c0 $yv m1 m2 via1}
+    via $rise(sblb) $rcy m1 m2 via1
+    rect m2 [expr {$c0 - 0.1}] [expr {$ncy - 0.145}] [expr {$rise(sblb) + 0.1}] [expr {$sense(sblb) + 0.145}]
+    via $rise(sblb) $sense(sblb) m2 m3 via2 v h
+    rect m1 [expr {$rise(sblb) - 0.13}] -6.55 [expr {$rise(sblb) + 0.13}] [expr {$rcy + 0.13}]
+    via $c2 $pcy m1 m2 via1
+    via $rise(sbl) $rcy m1 m2 via1 h
+    rect m1 [expr {$rise(sbl) - 0.13}] [expr {$rcy - 0.105}] [expr {$rise(sbl) + 0.39}] [expr {$rcy + 0.105}]
+    rect m2 [expr {$rise(sbl) - 0.09}] [expr {$pcy - 0.145}] [expr {$c2 + 0.11}] [expr {$sense(sbl) + 0.1}]
+    rect m2 [expr {$w + 1.05}] [expr {$sense(sbl) - 0.145}] [expr {$c2 + 0.11}] [expr {$sense(sbl) + 0.1}]
+
+    # precharge and header
+    # PREB comes down on Metal2 at the column boundary. The shared rail
+    # crosses the VDD rail on Metal2 to reach the header.
+    set pgate [expr {[dict get $reset top] + 0.22}]
+    hwire m1 $pgate [expr {$w - 0.105}] [expr {[lindex [dict get $reset g] 1] + 0.13}]
+    via $w [expr {$pgate - 0.06}] m1 m2 via1 h
+    via $w $line(PREB) m1 m2 via1 h
+    vwire m2 $w [expr {$pgate - 0.205}] [expr {$line(PREB) + 0.145}]
+    set ry [expr {[dict get $reset bottom] - 0.19}]
+    vwire m1 $prail [expr {$ry - 0.08}] [expr {[dict get $reset bottom] + 0.07}]
+    lassign [dict get $head c] hrail hvdd
+    hwire m1 $ry [expr {$prail - 0.08}] [expr {$hrail + 0.1}]
+    via $hrail [expr {$ry + 0.06}] m1 m2 via1 h
+    via $hrail -7.40 m1 m2 via1 h
+    vwire m2 $hrail -7.545 [expr {$ry + 0.205}]
+    set hg [dict get $head g]
+    set hy [dict get $head gy]
+    rect m1 [expr {$hg - 0.225}] [expr {$hy - 0.105}] [expr {$hg + 0.225}] [expr {$hy + 0.105}]
+    via $hg $hy m1 m2 via1 h
+    vwire m2 $hg [expr {$line(SAE) - 0.145}] [expr {$hy + 0.145}]
+    via $hg $line(SAE) m1 m2 via1 h
+
+    # VDD to the PMOS row, n-well tie on the rail
+    set vout   [lindex [dict get $pout c] 1]
+    set vfirst [lindex [dict get $pfirst c] 1]
+    foreach xv [list $vout $vfirst [lindex [dict get $load c] 1] $hvdd] {
+        vwire m1 $xv [expr {$ptop - 0.07}] $line(VDD)
+    }
+    rect nsd 3.395 [expr {$line(VDD) - 0.15}] 3.805 [expr {$line(VDD) + 0.15}]
+    square nsc 3.6 $line(VDD) 0.08
+
+    # dummies to VSS
+    # The left one is strapped above its diffusion and the right one below,
+    # clear of the pair's gate contacts.
+    lassign [dict get $dleft c] x0 x1
+    set xv [dict get $dleft g]
+    rect m1 [expr {$x0 - 0.13}] [expr {$ntop - 0.07}] [expr {$x1 + 0.13}] [expr {$above + 0.145}]
+    polycut $xv $above
+    via $x1 $above m1 m2 via1
+    vwire m2 $x1 [expr {$line(VSS) - 0.145}] [expr {$above + 0.145}]
+    set dummies [list $x1]
+    lassign [dict get $dright c] x0 x1
+    set xv [dict get $dright g]
+    rect m1 [expr {$x0 - 0.13}] [expr {$below - 0.145}] [expr {$x1 + 0.13}] [expr {$nbot + 0.07}]
+    polycut $xv $below
+    via $xv $below m1 m2 via1
+    vwire m2 $xv [expr {$line(VSS) - 0.145}] [expr {$below + 0.145}]
+    lappend dummies $xv
+
+    # output inverters
+    # Gates run from the PMOS through the NMOS to contacts below, one level
+    # each; drains join between the rows.
+    lassign [dict get $nout g] gso gsob
+    lassign [dict get $nfirst g] gdt gdtb
+    lassign [dict get $nfirst c] dt vss dtb
+    set y [expr {[dict get $nout bottom] - 0.22}]
+    foreach g [list $gso $gsob $gdt $gdtb] step {0 0.34 0.68 1.07} {
+        set gy($g) [expr {$y - $step}]
+        rect poly [expr {$g - 0.065}] $gy($g) [expr {$g + 0.065}] $pbot
+        polycut $g $gy($g)
+    }
+    foreach xv [concat [lrange [dict get $nout c] 0 0] [lrange [dict get $nout c] 2 2] $dt $dtb] {
+        vwire m1 $xv [expr {$ntop - 0.07}] [expr {$pbot + 0.07}]
+    }
+    rect m1 [expr {$vout - 0.13}] -8.94 [expr {$vout + 0.13}] -8.45
+    foreach xv [list $vout $vss] nmos [list $nout $nfirst] {
+        via $xv [dict get $nmos cy] m1 m2 via1
+        vwire m2 $xv [expr {$line(VSS) - 0.145}] [expr {[dict get $nmos cy] + 0.145}]
+    }
+    set fbot [expr {[dict get $nfirst bottom] + 0.07}]
+    rect m1 [expr {$dt - 0.13}] [expr {$gy($gso) - 0.08}] [expr {$dt + 0.13}] $fbot
+    hwire m1 $gy($gso) [expr {$gso - 0.13}] [expr {$dt + 0.08}]
+    rect m1 [expr {$dtb - 0.13}] [expr {$gy($gsob) - 0.08}] [expr {$dtb + 0.13}] $fbot
+    hwire m1 $gy($gsob) [expr {$gsob - 0.13}] [expr {$dtb + 0.08}]
+    hwire m1 $gy($gdt) [expr {$gdt - 0.13}] 3.445
+    via 3.3 $gy($gdt) m1 m2 via1 h
+    square m2 3.3 $gy($gdt) 0.19
+    via 3.3 $gy($gdt) m2 m3 via2 h h
+    rect m3 3.155 [expr {$gy($gdt) - 0.1}] [expr {$c2 + 0.1}] [expr {$gy($gdt) + 0.1}]
+    rect m3 [expr {$c2 - 0.1}] [expr {$gy($gdt) - 0.1}] [expr {$c2 + 0.1}] [expr {$ncy + 0.145}]
+    via $c2 $ncy m1 m2 via1
+    rect m2 [expr {$c2 - 0.1}] [expr {$ncy - 0.36}] [expr {$c2 + 0.1}] [expr {$ncy + 0.36}]
+    via $c2 $ncy m2 m3 via2
+    hwire m1 $gy($gdtb) [expr {$gdtb - 0.13}] [expr {$c0 + 0.08}]
+    vwire m1 $c0 [expr {$gy($gdtb) - 0.08}] [expr {$nbot + 0.07}]
+    foreach xv [concat $vout $vss $dummies $tv] {via $xv $line(VSS) m1 m2 via1 h}
+
+    # ground: Metal2 down the slice sides, substrate ties under the rail
+    foreach xv [list 0 $width] {
+        vwire m2 $xv [expr {$line(VSS) - 0.145}] 0
+        via $xv $line(VSS) m1 m2 via1 h
+    }
+    foreach xv {1.5 4.0 6.5} {
+        rect psd [expr {$xv - 0.45}] [expr {$line(VSS) - 0.15}] [expr {$xv + 0.45}] [expr {$line(VSS) + 0.15}]
+        foreach dx {-0.17 0.17} {square psc [expr {$xv + $dx}] $line(VSS) 0.08}
     }
 
     # ports, then the probed nets
     for {set r 0} {$r < 16} {incr r} {
-        set y [expr {$r % 2 ? $r * $h + $cell(wordline) : ($r + 1) * $h - $cell(wordline)}]
-        rect m3 0 [expr {$y - 0.1}] 0.15 [expr {$y + 0.1}]
-        pin WL$r m3 0.05 $y
+        set y [expr {($r + 0.5) * $h}]
+        rect m3 0 [expr {$y - 0.1}] 0.6 [expr {$y + 0.1}]
+        pin WL$r m3 0.3 $y
     }
-    foreach net {PREB WSEL0 WSEL1 S0 S0B S1 S1B SAE DW DWB SO SOB VDD VDDA VSS} {
-        pin $net m3 {*}[dict get $start $net]
+    foreach name {PREB WSEL0 WSEL1 S0 S0B S1 S1B SAE VDD VDDA VSS} {
+        pin $name m1 0.3 $line($name)
     }
-    foreach net {bl0 blb0 bl1 blb1 sbl sblb} {
-        point {*}[dict get $start $net]
-        label $net c m3
+    pin DW  m3 [expr {$lane(dw0) + 0.5}] [expr {$wy + 0.25}]
+    pin DWB m3 [expr {$lane(dwb0) + 0.5}] [expr {$wy - 0.25}]
+    set ym [expr {($ntop + $pbot) / 2.0}]
+    pin SO  m1 [lindex [dict get $nout c] 0] $ym
+    pin SOB m1 [lindex [dict get $nout c] 2] $ym
+    foreach {name x y} {bl0 0.64 -0.3 blb0 3.36 -0.3 bl1 4.64 -0.3 blb1 7.36 -0.3 sbl 3.0 -5.60 sblb 4.0 -6.05} {
+        point $x $y
+        label $name c [expr {$name in {sbl sblb} ? "m3" : "m2"}]
     }
     return slice
 }
