@@ -60,7 +60,8 @@ Xwl15 wlb15 WL15 VDD VSS wldrv
 * ----------------------------------------------------------------------------
 * The bench holds one slice, so the gates of the seven others and of the
 * eight data registers are placed here as devices, with the wire of all
-* eight slices (8 x 1.2 fF) and the top level.
+* eight slices: eight times each port's wire in the extraction of the drawn
+* slice (signoff extract of signoff/slice.toml), and the top level.
 
 * data register clock inputs
 XNLCK clki VSS VSS VSS sg13_lv_nmos w=2.40u l=0.13u $ 8 x 0.30 um
@@ -84,7 +85,7 @@ Xlpre11 VDD VDD PREB VDD precharge
 Xlpre12 VDD VDD PREB VDD precharge
 Xlpre13 VDD VDD PREB VDD precharge
 XPLSP PREB VDD VDD VDD sg13_lv_pmos w=8.40u l=0.13u $ 7 x 3 x 0.40 um
-CWPREB PREB VSS 9.6f
+CWPREB PREB VSS 34.9f
 
 * write drivers
 Xlwd0  VSS VSS VSS VSS WSEL0 VSS wdrv
@@ -101,8 +102,8 @@ Xlwd10 VSS VSS VSS VSS WSEL1 VSS wdrv
 Xlwd11 VSS VSS VSS VSS WSEL1 VSS wdrv
 Xlwd12 VSS VSS VSS VSS WSEL1 VSS wdrv
 Xlwd13 VSS VSS VSS VSS WSEL1 VSS wdrv
-CWWSEL0 WSEL0 VSS 9.6f
-CWWSEL1 WSEL1 VSS 9.6f
+CWWSEL0 WSEL0 VSS 23.0f
+CWWSEL1 WSEL1 VSS 16.1f
 
 * column mux selects
 Xlmux0 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
@@ -112,35 +113,35 @@ Xlmux3 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
 Xlmux4 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
 Xlmux5 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
 Xlmux6 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
-CWS0  S0  VSS 9.6f
-CWS0B S0B VSS 9.6f
-CWS1  S1  VSS 9.6f
-CWS1B S1B VSS 9.6f
+CWS0  S0  VSS 27.4f
+CWS0B S0B VSS 13.8f
+CWS1  S1  VSS 27.3f
+CWS1B S1B VSS 23.0f
 
 * sense-amplifier tails and output latch enables
 XNLSAE SAE VSS VSS VSS sg13_lv_nmos w=21.0u l=0.13u ng=14 $ 7 tails of 3 um
 XPLSAE SAE VDD VDD VDD sg13_lv_pmos w=5.60u l=0.13u ng=7 $ 7 sense precharge headers of 0.8 um
-CWSAE SAE VSS 9.6f
+CWSAE SAE VSS 28.5f
 XNLQEN QEN VSS VSS VSS sg13_lv_nmos w=12.6u l=0.13u ng=7 $ 7 x (2 x 0.60 + 0.60) um
 XPLQEN QEN VDD VDD VDD sg13_lv_pmos w=7.00u l=0.13u ng=7 $ 7 x 1.00 um
 CWQEN QEN VSS 9.6f
 
-* wordlines, 40 um each
-CWWL0  WL0  VSS 9.6f
-CWWL1  WL1  VSS 9.6f
-CWWL2  WL2  VSS 9.6f
-CWWL3  WL3  VSS 9.6f
-CWWL4  WL4  VSS 9.6f
-CWWL5  WL5  VSS 9.6f
-CWWL6  WL6  VSS 9.6f
-CWWL7  WL7  VSS 9.6f
-CWWL8  WL8  VSS 9.6f
-CWWL9  WL9  VSS 9.6f
-CWWL10 WL10 VSS 9.6f
-CWWL11 WL11 VSS 9.6f
-CWWL12 WL12 VSS 9.6f
-CWWL13 WL13 VSS 9.6f
-CWWL14 WL14 VSS 9.6f
-CWWL15 WL15 VSS 9.6f
+* wordlines, eight slices of 3.96 fF
+CWWL0  WL0  VSS 31.7f
+CWWL1  WL1  VSS 31.7f
+CWWL2  WL2  VSS 31.7f
+CWWL3  WL3  VSS 31.7f
+CWWL4  WL4  VSS 31.7f
+CWWL5  WL5  VSS 31.7f
+CWWL6  WL6  VSS 31.7f
+CWWL7  WL7  VSS 31.7f
+CWWL8  WL8  VSS 31.7f
+CWWL9  WL9  VSS 31.7f
+CWWL10 WL10 VSS 31.7f
+CWWL11 WL11 VSS 31.7f
+CWWL12 WL12 VSS 31.7f
+CWWL13 WL13 VSS 31.7f
+CWWL14 WL14 VSS 31.7f
+CWWL15 WL15 VSS 31.7f
 
 .ends read_path

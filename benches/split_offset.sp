@@ -35,16 +35,17 @@ XBQEN qen  qenin vdd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Sense path
 * ----------------------------------------------------------------------------
-* Each bitline carries its 8 fF of wire and about 4 fF of junctions.
-CBL0  bl0  0 12f
-CBLB0 blb0 0 12f
-CBL1  bl1  0 12f
-CBLB1 blb1 0 12f
+* Each bitline carries its 9.8 fF of wire (extraction of the drawn slice) and
+* about 4 fF of junctions.
+CBL0  bl0  0 14f
+CBLB0 blb0 0 14f
+CBL1  bl1  0 14f
+CBLB1 blb1 0 14f
 Xmux  bl0 blb0 bl1 blb1 s0 s0b s1 s1b sbl sblb vdd 0 colmux
 Xsa   sbl sblb sae preb so sob vdd 0 senseamp
 Xdout so sob qen q vdd 0 dout
-CWsbl  sbl  0 1.2f
-CWsblb sblb 0 1.2f
+CWsbl  sbl  0 5.5f
+CWsblb sblb 0 5.5f
 CWso   so   0 1.2f
 CWsob  sob  0 1.2f
 CQ     q    0 10f

@@ -56,11 +56,13 @@ Vdi   dinpin 0 0
 XQL   qload q vdd 0 sg13g2_inv_1
 CQL   q 0 10f
 
-* slice wire, 6 um
+* slice wire
+* The sense nodes carry their wire in the extraction of the drawn slice
+* (5.57 and 5.46 fF); the other nets the bit level's estimate.
 CWdw   dw   0 1.2f
 CWdwb  dwb  0 1.2f
-CWsbl  sbl  0 1.2f
-CWsblb sblb 0 1.2f
+CWsbl  sbl  0 5.5f
+CWsblb sblb 0 5.5f
 CWso   so   0 1.2f
 CWsob  sob  0 1.2f
 

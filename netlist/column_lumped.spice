@@ -13,16 +13,15 @@ Xcell BL BLB WL q qb VDDA VSS bitcell
 * area are those of 15 cells. One 15 times wider finger leaks 0.61 of 15 cells
 * at ff, 100 C. Fingers are used rather than m=15, because m copies share one
 * mismatch draw.
-* The junctions are given as exactly 15 times those of bitcell.spice (the
-* pull-ups at 15 times the kit's default for one cell), because the kit's
-* ng=15 default merges the diffusion between fingers, which 15 separate cells
-* do not. They must follow the bitcell when it is resized.
-XPG0X BL   WLX qx   VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.765p pd=14.7u as=0.4275p ps=7.95u $ 15 access devices
-XPG1X BLB  WLX qbx  VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.765p pd=14.7u as=0.4275p ps=7.95u $ 15 access devices
-XPD0X qx   qbx VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=15 ad=0.855p pd=10.2u as=1.53p   ps=19.2u $ 15 pull-downs
-XPD1X qbx  qx  VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=15 ad=0.855p pd=10.2u as=1.53p   ps=19.2u $ 15 pull-downs
-XPU0X qx   qbx VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ng=15 ad=0.765p pd=14.7u as=0.765p  ps=14.7u $ 15 pull-ups
-XPU1X qbx  qx  VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ng=15 ad=0.765p pd=14.7u as=0.765p  ps=14.7u $ 15 pull-ups
+* The junctions are given as exactly 15 times those of bitcell.spice,
+* because the kit's ng=15 default merges the diffusion between fingers, which
+* 15 separate cells do not. They must follow the bitcell when it is resized.
+XPG0X BL   WLX qx   VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.8325p pd=11.1u as=1.125p  ps=14.4u $ 15 access devices
+XPG1X BLB  WLX qbx  VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.8325p pd=11.1u as=1.125p  ps=14.4u $ 15 access devices
+XPD0X qx   qbx VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=15 ad=1.125p  pd=14.4u as=0.99p   ps=11.1u $ 15 pull-downs
+XPD1X qbx  qx  VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=15 ad=1.125p  pd=14.4u as=0.99p   ps=11.1u $ 15 pull-downs
+XPU0X qx   qbx VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ng=15 ad=1.5075p pd=20.1u as=0.8325p ps=11.1u $ 15 pull-ups
+XPU1X qbx  qx  VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ng=15 ad=1.5075p pd=20.1u as=0.8325p ps=11.1u $ 15 pull-ups
 
 * access fringe
 * The kit divides the outer fringe capacitance (cfrw) by ng, so a 15-finger
@@ -36,10 +35,9 @@ CFBL  BL  WLX 0.392f
 CFBLB BLB WLX 0.392f
 
 * bitline wire
-* Held at 0 fF while the slice is simulated from its schematic, which carries
-* no wire load either. The value is to be set from the drawn slice's
-* extraction.
-CWBL  BL  VSS 0f
-CWBLB BLB VSS 0f
+* The mean of bl0, blb0, bl1 and blb1 in the extraction of the drawn slice
+* (signoff extract of signoff/slice.toml: 9.73, 9.78, 9.86 and 9.66 fF).
+CWBL  BL  VSS 9.76f
+CWBLB BLB VSS 9.76f
 
 .ends column_lumped
