@@ -418,7 +418,7 @@ proc slice {} {
     set tail   [mos nmos 1.5 0.13 2 5.02 $row(tail) bottom]
     set pout   [mos pmos 0.6 0.13 2 0.37 $row(load) none]
     set pfirst [mos pmos 0.6 0.13 2 1.90 $row(load) none]
-    set nout   [mos nmos 0.4 0.13 2 0.37 [expr {$row(pair) + 0.4}] none]
+    set nout   [mos nmos 0.8 0.13 2 0.37 $row(pair) none]
     set nfirst [mos nmos 0.6 0.13 2 1.90 [expr {$row(pair) + 0.2}] none]
     lassign [dict get $pair c] c0 c1 c2 c3 c4
     lassign [dict get $pair g] g1 g2 g3 g4

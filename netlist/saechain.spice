@@ -5,10 +5,11 @@
 .subckt saechain RCLK SCREEN SAE VDD VSS
 
 * delay line
-XN1  d1  RCLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ light load on RCLK
-XP1  d1  RCLK VDD VDD sg13_lv_pmos w=1.20u l=0.13u $ p/n 2
-XN2  d2  d1   VSS VSS sg13_lv_nmos w=0.70u l=0.13u $ delay stage, tap
-XP2  d2  d1   VDD VDD sg13_lv_pmos w=1.40u l=0.13u $ delay stage, tap
+* Two stages set the wait for the split; their channel length trims it.
+XN1  d1  RCLK VSS VSS sg13_lv_nmos w=0.60u l=0.20u $ light load on RCLK
+XP1  d1  RCLK VDD VDD sg13_lv_pmos w=1.20u l=0.20u $ p/n 2
+XN2  d2  d1   VSS VSS sg13_lv_nmos w=0.70u l=0.20u $ delay stage, both tap gates
+XP2  d2  d1   VDD VDD sg13_lv_pmos w=1.40u l=0.20u $ delay stage, both tap gates
 
 * screen select
 XNSI scrb SCREEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ static pin, minimum

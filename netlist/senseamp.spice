@@ -30,9 +30,9 @@ XNDT  sbln  SBL  VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ switches below mid-rail
 XPDT  sbln  SBL  VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ fast rise into the SO inverter
 XNDTB sblbn SBLB VSS VSS sg13_lv_nmos w=0.60u l=0.13u $ switches below mid-rail
 XPDTB sblbn SBLB VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ fast rise into the SO inverter
-XNSO  SO  sbln  VSS VSS sg13_lv_nmos w=0.40u l=0.13u $ dout input and wire
+XNSO  SO  sbln  VSS VSS sg13_lv_nmos w=0.80u l=0.13u $ dout input and wire
 XPSO  SO  sbln  VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ dout input and wire
-XNSOB SOB sblbn VSS VSS sg13_lv_nmos w=0.40u l=0.13u $ dout input and wire
+XNSOB SOB sblbn VSS VSS sg13_lv_nmos w=0.80u l=0.13u $ dout input and wire
 XPSOB SOB sblbn VDD VDD sg13_lv_pmos w=0.60u l=0.13u $ dout input and wire
 
 .ends senseamp
