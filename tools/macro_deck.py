@@ -23,7 +23,8 @@ WORDS_PER_PART = 8
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 10.0
 STEP_PS = 20
-MAX_STEP_PS = 100
+MAX_STEP_PS = 1000
+POWER_UP_MAX_STEP_PS = 100
 EDGE_PS = 100
 SAMPLE_BEFORE_NS = 0.1
 HAZARD_WINDOW_NS = 1.0
@@ -313,9 +314,14 @@ def plain_preset(row, column):
 
 STEP_NOTE = [
     "* The output step sets the checks' time grid. The internal step is",
-    "* capped well above it, because ngspice otherwise caps it at the output",
-    "* step and a whole-macro run takes ten times longer. At 200 ps a run at",
-    "* 0.95 V stopped on a too-small timestep in the clock buffer.",
+    "* capped at 1 ns, well above it, because ngspice otherwise caps it at the",
+    "* output step. Against a reference run of part 0 at tt with gear and",
+    "* reltol=1e-5 (power 140.52 uW, t_q 1.28 ns, 3,072 s of CPU), trapezoidal",
+    "* integration with reltol=1e-4 gave the same bit errors, power within",
+    "* 0.26% and t_q within one output step, in 992 s; reltol=1e-3 missed the",
+    "* power by 1.3% (gear) and 2.2% (trapezoidal). The 100 ps cap that a",
+    "* metastable sense latch in write cycles once needed is no longer needed,",
+    "* now that the latch fires in reads only (0.95 V run with a 1 ns cap).",
 ]
 
 
@@ -588,14 +594,14 @@ def leakage_deck():
 
 POWER_UP_NOTE = [
     "* No uic and no .ic, so the transient starts from the operating point",
-    "* with every source at 0 V. The settings are those of the macro decks.",
-    "* A reference run at tt with reltol=1e-5 and a 20 ps step cap gave the",
-    "* same bit errors and a ramp peak 1.7% lower (0.799 against 0.813 mA),",
-    "* for 2.9 times the CPU time.",
+    "* with every source at 0 V. Trapezoidal integration, reltol=1e-4 and a",
+    "* 100 ps step cap: a reference run at tt with reltol=1e-5 and a 20 ps",
+    "* cap gave the same bit errors and a ramp peak 1.7% lower (0.799 against",
+    "* 0.813 mA), for 2.9 times the CPU time.",
 ]
 
 
-def power_up_deck(note=POWER_UP_NOTE, max_step_ps=MAX_STEP_PS, extra=""):
+def power_up_deck(note=POWER_UP_NOTE, max_step_ps=POWER_UP_MAX_STEP_PS, extra=""):
     cycles = power_up_cycles()
     check_sequence(cycles, {}, q_start=None)
     stop_ns = edge_ns(len(cycles))
