@@ -126,22 +126,25 @@ XNLQEN QEN VSS VSS VSS sg13_lv_nmos w=12.6u l=0.13u ng=7 $ 7 x (2 x 0.60 + 0.60)
 XPLQEN QEN VDD VDD VDD sg13_lv_pmos w=7.00u l=0.13u ng=7 $ 7 x 1.00 um
 CWQEN QEN VSS 9.6f
 
-* wordlines, eight slices of 3.96 fF
-CWWL0  WL0  VSS 31.7f
-CWWL1  WL1  VSS 31.7f
-CWWL2  WL2  VSS 31.7f
-CWWL3  WL3  VSS 31.7f
-CWWL4  WL4  VSS 31.7f
-CWWL5  WL5  VSS 31.7f
-CWWL6  WL6  VSS 31.7f
-CWWL7  WL7  VSS 31.7f
-CWWL8  WL8  VSS 31.7f
-CWWL9  WL9  VSS 31.7f
-CWWL10 WL10 VSS 31.7f
-CWWL11 WL11 VSS 31.7f
-CWWL12 WL12 VSS 31.7f
-CWWL13 WL13 VSS 31.7f
-CWWL14 WL14 VSS 31.7f
-CWWL15 WL15 VSS 31.7f
+* wordlines
+* Eight slices put 31.7 fF of wire on a wordline (3.96 fF each). The benches
+* hang 16 drawn bitcells on it, whose own extraction carries 1.85 fF of it
+* each, so 2.0 fF is left here.
+CWWL0  WL0  VSS 2.0f
+CWWL1  WL1  VSS 2.0f
+CWWL2  WL2  VSS 2.0f
+CWWL3  WL3  VSS 2.0f
+CWWL4  WL4  VSS 2.0f
+CWWL5  WL5  VSS 2.0f
+CWWL6  WL6  VSS 2.0f
+CWWL7  WL7  VSS 2.0f
+CWWL8  WL8  VSS 2.0f
+CWWL9  WL9  VSS 2.0f
+CWWL10 WL10 VSS 2.0f
+CWWL11 WL11 VSS 2.0f
+CWWL12 WL12 VSS 2.0f
+CWWL13 WL13 VSS 2.0f
+CWWL14 WL14 VSS 2.0f
+CWWL15 WL15 VSS 2.0f
 
 .ends read_path

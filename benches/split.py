@@ -246,7 +246,7 @@ def main():
     # screen guard, nominal cell and the weakest draw, same silicon at each point
     weakest = min(splits, key=splits.get)
     guard_nominal, _, _ = guard(folder, fields, header, "nominal")
-    guard_weakest, _, _ = guard(folder, fields, mismatch_header(header, process, weakest), "weakest")
+    guard_weakest, tester_weakest, _ = guard(folder, fields, mismatch_header(header, process, weakest), "weakest")
 
     print(f"split_mv = {split * 1e3:.3f}")
     print(f"split_screen_mv = {split_screen * 1e3:.3f}")
@@ -262,6 +262,8 @@ def main():
     print(f"screen_guard_nominal = {guard_nominal:.4f}")
     print(f"screen_guard_weakest = {guard_weakest:.4f}")
     print(f"weakest_seed = {weakest}")
+    # the weakest draw must still pass the screen on the tester by a margin
+    print(f"split_ratio_screen_weakest = {tester_weakest / offset_sigma:.3f}")
     print(f"t_clk_sae_ns = {sae * 1e9:.4f}")
     print(f"t_clk_sae_screen_ns = {sae_screen * 1e9:.4f}")
     print(f"t_clk_q_ns = {access * 1e9:.4f}")

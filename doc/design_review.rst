@@ -122,3 +122,166 @@ and the run that shows the fix. Rows marked open are on ``signoff/pending``.
        delays, and the datasheet lists them.
      - Open: comes with the controller flow (``pin_timing`` on the pending
        list).
+
+2. Review of the first landed circuit
+=====================================
+
+The landed netlists, benches and pending list were read, and single runs
+were made of the macro, split, rsnm, wm and leakage benches, at the skew
+corners too. The findings below held for the circuit as first landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - SAE fired 0.6 ns after the split at the sense inputs had reached
+       118 mV (ss, 0 C), with 854 mV at SAE and the read bitline nearly
+       discharged; SAE to Q took 0.76 ns.
+     - blocks the access margin once drawn
+     - The chain starts from the read clock and has two stages before its
+       taps, set on the drawn slice's loads so that the Monte Carlo split
+       ratio lies between 8 and 12 at the worst corner. SAE to Q is 0.38 ns
+       at ss, nominal cell.
+     - ``split_ratio`` at every corner, 0 C and 100 C; ``access_time`` on
+       the extracted slice.
+   * - D2
+     - The screen tap left 60 to 69% of the normal split, over 40 offset
+       sigma, so a bit with half the read current passed on the tester.
+     - the screen does not screen
+     - Both taps read the last chain stage; the screen gate is about twice
+       as strong as the normal one, so SAE comes earlier by the guard rule
+       (screen split at 1.2 V, 27 C no larger than the normal split at
+       1.08 V, 0 C and 100 C, nominal and weakest draw).
+     - Project row ``screen_guard``, every corner; planted fault
+       ``fault_chain``.
+   * - D3
+     - The split rows read only a nominal cell, so the lumped column's cell
+       under evaluation never carried mismatch.
+     - false pass risk at low supply
+     - The split command draws 30 runs of the whole read path with the
+       corner's mismatch section; ``split_ratio`` is (mean - 3 sigma) over
+       the offset sigma of 50 draws. It fails if either set does not
+       spread.
+     - ``split_ratio``, with ``split_mean_mv`` and ``split_sigma_mv``
+       printed.
+   * - D4
+     - ``lumped_vs_full`` compared two nearly discharged bitlines, and the
+       hot, fast corner was not compared.
+     - weak check
+     - The comparison is at the real split, against the extracted slice.
+     - ``lumped_vs_full`` (tt) and project row ``lumped_vs_full_hot`` (ff).
+   * - D5
+     - Every deck preset its state, so start-up from zero volts was never
+       shown.
+     - untested mode
+     - ``power_up`` bench, supplies ramped over 100 ns with no preset state.
+     - Project row ``power_up``, every corner.
+   * - D6
+     - CI took 48 min, and integration settings moved the figures.
+     - blocks the CI aim
+     - Settings chosen per deck against a reltol=1e-5 reference run
+       (README section 4).
+     - Reference comparisons in the decks; ``ci_time`` on the pending list
+       until met.
+   * - D7
+     - The rsnm bench let the bitlines sag to 0.86 V through the precharge
+       devices, overstating the margin by 4 to 9 mV.
+     - false margin
+     - The bitlines are held at VDD during the sweep, the precharge off.
+     - ``read_snm``.
+   * - D8
+     - The rows took the smaller lobe of each sample, whose sigma is smaller
+       than either lobe's because the lobes are anticorrelated.
+     - false margin
+     - Rows on each lobe and each side.
+     - Project rows ``read_snm_q0``, ``read_snm_q1``, ``write_margin_q0``,
+       ``write_margin_q1``; a second seed set in doc/crossings.rst.
+   * - D9
+     - One device 15 times as wide leaked 0.61 to 2.49 times as much as 15
+       cells.
+     - the technique's own error
+     - The lumped devices have 15 fingers (off-current ratio 0.99 to 1.00
+       at every corner, device-level run), with the fringe that the kit
+       divides by ng added back (doc/failures.rst, 13).
+     - Project row ``lumped_leakage`` at ff and ss, 100 C.
+   * - D10
+     - The sense precharge fought the latched state for 0.5 ns a cycle.
+     - costs power
+     - Both sense precharge devices pass a header on SAE.
+     - ``power``.
+   * - D11
+     - The chain fired in writes, on two equal sense nodes that stayed
+       metastable for up to 2 ns.
+     - useless power, simulator-dependent figures
+     - The chain starts from RCLK, the read clock.
+     - ``power``; the macro decks run without the 100 ps step cap.
+   * - D12
+     - Hold time at the pins of about 0.1 ns at ff.
+     - breaks function with a same-edge controller
+     - Open: comes with the pin-timing bench (``pin_timing`` on the pending
+       list).
+     - Open.
+   * - D13
+     - The output latch raised Q's driver input through its keeper alone,
+       so Q fell 0.34 ns later than it rose.
+     - costs access time
+     - Both latch nodes are driven both ways: down through the set and reset
+       stacks, up from the sense output directly.
+     - ``access_time``; ``t_clk_q_ns`` of the split bench.
+   * - D14
+     - Half of the macro bench's reads expected the value already on Q, and
+       ``bl_write_min_v`` could not move from 0.
+     - false pass risk
+     - Every read changes Q (the code reads in the bits their codes allow);
+       the floor starts from the first write.
+     - ``macro`` bench, every part and corner.
+
+3. Review of the revised plan
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A wordline falling at SAE in writes too would leave a 0.4 ns write
+       window at ss.
+     - plan text only
+     - ``ctrl`` gates wordline fall, mux and QEN with the registered WE.
+     - ``function`` and ``function_screen``.
+   * - P2
+     - Removing two chain stages is caught only where a stage costs more
+       than 50 to 100 ps.
+     - weak planted fault
+     - The planted chain fault wires the SCREEN select inverted.
+     - ``fault_chain`` against ``screen_guard``.
+   * - P3
+     - Dropping the wire loads from the slice without setting the lumped
+       column from the extraction would double the bench split.
+     - false margin
+     - The lumped column's bitline wire and the read path's loads come from
+       the extraction of the drawn slice.
+     - ``lumped_vs_full`` and ``lumped_vs_full_hot`` against the extracted
+       slice.
+   * - P4
+     - The read-SNM and access rows might run at the wrong points.
+     - none (the lock runs them where the specification says)
+     - None needed.
+     - ``read_snm``, ``access_time``.
+   * - P5
+     - The 30 min CI aim lies under the plan's own estimate.
+     - blocks the CI aim
+     - Tighter settings only where a figure needs them.
+     - CI wall time recorded at each landing; ``ci_time`` on the pending
+       list until met.

@@ -36,8 +36,10 @@ CFBLB BLB WLX 0.392f
 
 * bitline wire
 * The mean of bl0, blb0, bl1 and blb1 in the extraction of the drawn slice
-* (signoff extract of signoff/slice.toml: 9.73, 9.78, 9.86 and 9.66 fF).
-CWBL  BL  VSS 9.76f
-CWBLB BLB VSS 9.76f
+* (signoff extract of signoff/slice.toml: 9.73, 9.78, 9.86 and 9.66 fF), less
+* the 0.56 fF that the drawn cell under evaluation carries on its own
+* bitline.
+CWBL  BL  VSS 9.2f
+CWBLB BLB VSS 9.2f
 
 .ends column_lumped

@@ -6,8 +6,8 @@
 
 * delay line
 * Two stages set the wait for the split; their channel length trims it.
-XN1  d1  RCLK VSS VSS sg13_lv_nmos w=0.60u l=0.20u $ light load on RCLK
-XP1  d1  RCLK VDD VDD sg13_lv_pmos w=1.20u l=0.20u $ p/n 2
+XN1  d1  RCLK VSS VSS sg13_lv_nmos w=0.50u l=0.20u $ light load on RCLK
+XP1  d1  RCLK VDD VDD sg13_lv_pmos w=1.00u l=0.20u $ p/n 2
 XN2  d2  d1   VSS VSS sg13_lv_nmos w=0.70u l=0.20u $ delay stage, both tap gates
 XP2  d2  d1   VDD VDD sg13_lv_pmos w=1.40u l=0.20u $ delay stage, both tap gates
 
@@ -15,10 +15,10 @@ XP2  d2  d1   VDD VDD sg13_lv_pmos w=1.40u l=0.20u $ delay stage, both tap gates
 XNSI scrb SCREEN VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ static pin, minimum
 XPSI scrb SCREEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ static pin, minimum
 
-XPNA na d2   VDD VDD sg13_lv_pmos w=0.35u l=0.13u $ normal tap gate, slow
-XPNB na scrb VDD VDD sg13_lv_pmos w=0.35u l=0.13u $ normal tap gate, slow
-XNNA na d2   nam VSS sg13_lv_nmos w=0.45u l=0.13u $ 2-stack, slow
-XNNB nam scrb VSS VSS sg13_lv_nmos w=0.45u l=0.13u $ 2-stack, slow
+XPNA na d2   VDD VDD sg13_lv_pmos w=0.30u l=0.13u $ normal tap gate, slow
+XPNB na scrb VDD VDD sg13_lv_pmos w=0.30u l=0.13u $ normal tap gate, slow
+XNNA na d2   nam VSS sg13_lv_nmos w=0.38u l=0.13u $ 2-stack, slow
+XNNB nam scrb VSS VSS sg13_lv_nmos w=0.38u l=0.13u $ 2-stack, slow
 
 XPSA ns d2     VDD VDD sg13_lv_pmos w=1.00u l=0.13u $ screen tap gate
 XPSB ns SCREEN VDD VDD sg13_lv_pmos w=1.00u l=0.13u $ screen tap gate

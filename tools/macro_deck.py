@@ -353,9 +353,20 @@ def index_of(time_ns):
 def read_checks(cycles, timing=True):
     """Errors at the sample point and time on the wrong side, every read."""
     lines = ["* reads"]
+    held = None
     for index, cycle in enumerate(cycles):
+        if cycle.kind == "idle" and held is not None:
+            # A CE-low cycle must leave Q as the last read set it.
+            stop = index_of(edge_ns(index + 1) - SAMPLE_BEFORE_NS)
+            lines.append(f"* cycle {index}: idle, Q holds {held:02X}")
+            for bit in range(BITS):
+                wrong = f"v(q{bit}) lt thr" if (held >> bit) & 1 else f"v(q{bit}) gt thr"
+                lines.append(f"let wrong = {wrong}")
+                lines.append(f"let bit_errors = bit_errors + wrong[{stop}]")
+            continue
         if cycle.kind != "read":
             continue
+        held = cycle.expect
         start = index_of(edge_ns(index))
         stop = index_of(edge_ns(index + 1) - SAMPLE_BEFORE_NS)
         lines.append(f"* cycle {index}: read word {cycle.word}, expect {cycle.expect:02X}")
