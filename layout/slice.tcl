@@ -283,20 +283,20 @@ set row(precharge) -1.27
 set row(write)     -2.79
 set row(nmux)      -3.87
 set row(pmux)      -5.25
-set row(reset)     -6.43
-set row(load)      -7.79
-set row(pair)      -9.41
-set row(tail)      -11.64
+set row(reset)     -6.45
+set row(load)      -7.81
+set row(pair)      -9.54
+set row(tail)      -11.77
 
 # sense lines on Metal3
-set sense(sbl)  -5.60
-set sense(sblb) -6.05
+set sense(upper) -6.00
+set sense(lower) -6.45
 
 # Metal1 lines along the slice
 
 set lines {
     VDDA  -0.50  PREB  -1.49  WSEL1 -1.97  WSEL0 -3.01  S1  -3.35
-    S0    -4.09  S1B   -4.43  S0B   -5.47  VDD   -6.98  SAE -11.86  VSS -12.27
+    S0    -4.09  S1B   -4.43  S0B   -5.47  VDD   -7.00  VSS -11.99  SAE -12.40
 }
 
 proc slice {} {
@@ -358,15 +358,20 @@ proc slice {} {
         rect m2 [expr {$x + 2.155}] [expr {$ey - 0.1}] [expr {$blb + 0.1}] [expr {$cy + 0.1}]
 
         # write drivers, data on Metal3
+        # The data vias sit 0.86 um in from the bitlines, clear of the
+        # bitlines and of the mux outputs below.
         set nbl [mos nmos 0.6 0.13 1 $bl $row(write) $side]
         mos nmos 0.6 0.13 1 $sblb $row(write) $side
         set cy [dict get $nbl cy]
         set wy $cy
-        foreach xv [list $bl $sbl $sblb $blb] {via $xv $cy m1 m2 via1}
-        via $sbl [expr {$cy + 0.25}] m2 m3 via2 v h
-        rect m2 [expr {$sbl - 0.14}] [expr {$cy - 0.145}] [expr {$sbl + 0.14}] [expr {$cy + 0.395}]
-        via $sblb [expr {$cy - 0.25}] m2 m3 via2 v h
-        rect m2 [expr {$sblb - 0.14}] [expr {$cy - 0.395}] [expr {$sblb + 0.14}] [expr {$cy + 0.145}]
+        foreach xv [list $bl $blb] {via $xv $cy m1 m2 via1}
+        foreach xc [list $sbl $sblb] xv [list [expr {$x + 1.5}] [expr {$x + 2.5}]] dy {0.25 -0.25} {
+            rect m1 $xc [expr {$cy - 0.145}] $xv [expr {$cy + 0.145}]
+            via $xv $cy m1 m2 via1
+            via $xv [expr {$cy + $dy}] m2 m3 via2 v h
+            rect m2 [expr {$xv - 0.14}] [expr {$cy - 0.145 + min($dy, 0)}] \
+                [expr {$xv + 0.14}] [expr {$cy + 0.145 + max($dy, 0)}]
+        }
 
         # mux, NMOS then PMOS
         # The narrow NMOS have their via pads stretched outwards to meet the
@@ -379,7 +384,7 @@ proc slice {} {
                 if {$size < 0.5} {
                     via $xv $cy m1 m2 via1 h
                     rect m1 [expr {$xv - 0.145 * $out}] [expr {$cy - 0.105}] \
-                        [expr {$xv + 0.45 * $out}] [expr {$cy + 0.105}]
+                        [expr {$xv + 0.29 * $out}] [expr {$cy + 0.105}]
                 } else {
                     via $xv $cy m1 m2 via1
                 }
@@ -390,41 +395,52 @@ proc slice {} {
         vwire m2 $blb [expr {$my(pmux) - 0.145}] 0
 
         # mux outputs down to the sense lines
-        vwire m2 $sbl [expr {$sense(sbl) - 0.145}] [expr {$my(nmux) + 0.145}]
-        vwire m2 $sblb [expr {$sense(sblb) - 0.145}] [expr {$my(nmux) + 0.145}]
-        via $sbl $sense(sbl) m2 m3 via2 v h
-        via $sblb $sense(sblb) m2 m3 via2 v h
-        set lane(dw$c) $sbl
-        set lane(dwb$c) $sblb
+        # Both outputs of a column run down to the same depth, so whatever
+        # lies between them sees them alike.
+        set depth [expr {$c == 0 ? $sense(lower) : $sense(upper)}]
+        foreach xv [list $sbl $sblb] {
+            vwire m2 $xv [expr {$depth - 0.145}] [expr {$my(nmux) + 0.145}]
+        }
+        via $sbl $sense(upper) m2 m3 via2 v h
+        via $sblb $sense([expr {$c == 0 ? "lower" : "upper"}]) m2 m3 via2 v h
+        set lane(dw$c) [expr {$x + 1.5}]
+        set lane(dwb$c) [expr {$x + 2.5}]
     }
-    rect m3 [expr {$lane(dw0) - 0.145}] [expr {$wy + 0.15}] [expr {$lane(dw1) + 0.145}] [expr {$wy + 0.35}]
+    rect m3 1.0 [expr {$wy + 0.15}] 7.0 [expr {$wy + 0.35}]
     rect m3 [expr {$lane(dwb0) - 0.145}] [expr {$wy - 0.35}] [expr {$lane(dwb1) + 0.145}] [expr {$wy - 0.15}]
-    rect m3 1.005 [expr {$sense(sbl) - 0.1}] 5.655 [expr {$sense(sbl) + 0.1}]
-    rect m3 2.705 [expr {$sense(sblb) - 0.1}] 6.995 [expr {$sense(sblb) + 0.1}]
+
+    # VSS between the columns, Metal2 down past the bitlines and Metal1 stubs
+    # in the device rows, where the mux pads leave room
+    vwire m2 $w -5.3 -0.1
+    foreach {y0 y1} {-1.23 -0.78 -2.75 -2.23 -5.21 -4.69} {
+        rect m1 [expr {$w - 0.1}] $y0 [expr {$w + 0.1}] $y1
+        via $w [expr {($y0 + $y1) / 2.0}] m1 m2 via1
+    }
 
     # ------------------------------------------------------------------------
     # Sense amplifier
     # ------------------------------------------------------------------------
-    # The latch loads stand over the left half of the input pair (XNLB XNL
-    # XNL XNLB). The outer fingers take sbl above the pair, the inner ones
-    # sblb below it. Output inverters are on the left, the precharge over the
-    # loads and its header on the right.
-    set pair   [mos nmos 0.8 0.15 4 4.47 $row(pair) none]
-    set dleft  [mos nmos 0.8 0.15 1 3.43 $row(pair) none]
-    set dright [mos nmos 0.8 0.15 1 7.10 $row(pair) none]
-    set load   [mos pmos 0.6 0.15 2 4.47 $row(load) none]
-    set reset  [mos pmos 0.4 0.13 2 4.49 $row(reset) top]
-    set head   [mos pmos 0.8 0.13 1 6.65 [expr {$row(load) - 0.2}] bottom]
-    set tail   [mos nmos 1.5 0.13 2 5.02 $row(tail) bottom]
-    set pout   [mos pmos 0.6 0.13 2 0.37 $row(load) none]
-    set pfirst [mos pmos 0.6 0.13 2 1.90 $row(load) none]
-    set nout   [mos nmos 0.8 0.13 2 0.37 $row(pair) none]
-    set nfirst [mos nmos 0.6 0.13 2 1.90 [expr {$row(pair) + 0.2}] none]
+    # The latch loads and the precharge stand over the right half of the input
+    # pair (XNLB XNL XNL XNLB), centred on column 1 at x = 6.0, where PREB
+    # comes down. The outer fingers take sbl above the pair, the inner ones
+    # sblb below it. Output inverters are on the left, the header on the right.
+    set pair   [mos nmos 0.8 0.15 4 4.41 $row(pair) none]
+    set dleft  [mos nmos 0.8 0.15 1 3.37 $row(pair) none]
+    set dright [mos nmos 0.8 0.15 1 7.04 $row(pair) none]
+    set load   [mos pmos 0.6 0.15 2 5.47 $row(load) none]
+    set reset  [mos pmos 0.4 0.13 2 5.49 $row(reset) top]
+    set head   [mos pmos 0.8 0.13 1 7.045 [expr {$row(load) - 0.2}] bottom]
+    set tail   [mos nmos 1.5 0.13 2 5.215 $row(tail) none]
+    set pout   [mos pmos 0.6 0.13 2 0.31 $row(load) none]
+    set pfirst [mos pmos 0.6 0.13 2 1.84 $row(load) none]
+    set nout   [mos nmos 0.8 0.13 2 0.31 $row(pair) none]
+    set nfirst [mos nmos 0.6 0.13 2 1.84 [expr {$row(pair) + 0.2}] none]
     lassign [dict get $pair c] c0 c1 c2 c3 c4
     lassign [dict get $pair g] g1 g2 g3 g4
     set ntop [dict get $pair top]
     set nbot [dict get $pair bottom]
     set ncy  [dict get $pair cy]
+    set axis [expr {1.5 * $w}]
     set ptop [dict get $load top]
     set pbot [dict get $load bottom]
     set pcy  [dict get $load cy]
@@ -433,65 +449,94 @@ proc slice {} {
     set below [expr {$nbot - 0.22}]
 
     # latch
+    # The g4 contact sits left of its gate, clear of the sblb drain line.
     foreach g [dict get $load g] {
         rect poly [expr {$g - 0.075}] $ntop [expr {$g + 0.075}] $pbot
     }
-    foreach g [list $g1 $g4] {polycut $g $above}
-    hwire m1 $above [expr {$g1 - 0.13}] [expr {$g4 + 0.13}]
-    vwire m1 $c2 [expr {$ntop - 0.07}] [expr {$pbot + 0.07}]
+    polycut $g1 $above
+    polycut [expr {$g4 - 0.125}] $above
+    hwire m1 $above [expr {$g1 - 0.13}] [expr {$g4 + 0.005}]
+    foreach xv [list $c2 $c4] {vwire m1 $xv [expr {$ntop - 0.07}] [expr {$pbot + 0.07}]}
     foreach g [list $g2 $g3] {polycut $g $below}
     hwire m1 $below [expr {$c0 - 0.08}] [expr {$c4 + 0.08}]
-    vwire m1 $c4 [expr {$below - 0.08}] [expr {$nbot + 0.07}]
+    foreach xv [list $c0 $c4] {vwire m1 $xv [expr {$below - 0.08}] [expr {$nbot + 0.07}]}
 
     # tail
+    # The sblb line below the pair crosses the tail's Metal2 and looks down on
+    # the tail device, so the Metal2 runs on above the pair and widens over
+    # the sbl line to give sbl the same coupling. The gates pass under the VSS
+    # rail to SAE, so the sblb line sees VSS between the tail contacts.
     set tcy [dict get $tail cy]
     lassign [dict get $tail c] t0 tv t1
     foreach xp [list $c1 $c3] xn [list $t0 $t1] {
         via $xp $ncy m1 m2 via1
         via $xn $tcy m1 m2 via1
-        rect m2 [expr {min($xp, $xn) - 0.1}] [expr {$tcy - 0.145}] \
-            [expr {max($xp, $xn) + 0.1}] [expr {$ncy + 0.145}]
+        vwire m2 $xp [expr {$tcy + 0.355}] [expr {$above + 0.45}]
+        vwire m2 $xn [expr {$tcy - 0.145}] [expr {$tcy + 0.555}]
     }
-    rect m2 [expr {$c1 - 0.1}] -10.40 [expr {$c3 + 0.11}] -10.20
+    rect m2 [expr {$c1 - 0.1}] [expr {$tcy + 0.355}] [expr {$t1 + 0.1}] [expr {$tcy + 0.555}]
+    rect m2 [expr {$c1 - 0.1}] [expr {$above + 0.1}] [expr {$c3 + 0.1}] [expr {$above + 0.45}]
+    foreach g [dict get $tail g] {
+        rect poly [expr {$g - 0.065}] $line(SAE) [expr {$g + 0.065}] [dict get $tail bottom]
+        polycut $g $line(SAE)
+    }
     via $tv $tcy m1 m2 via1
     vwire m2 $tv [expr {$line(VSS) - 0.145}] [expr {$tcy + 0.145}]
 
-    # sense nodes to Metal3
-    # sblb rises from the pair's first contact, sbl from the loads' drain
-    # over the pair's centre contact; both pass the precharge drains.
-    lassign [dict get $reset c] rise(sblb) prail rise(sbl)
-    foreach yv [list $ncy $pcy] {via $c0 $yv m1 m2 via1}
-    via $rise(sblb) $rcy m1 m2 via1
-    rect m2 [expr {$c0 - 0.1}] [expr {$ncy - 0.145}] [expr {$rise(sblb) + 0.1}] [expr {$sense(sblb) + 0.145}]
-    via $rise(sblb) $sense(sblb) m2 m3 via2 v h
-    rect m1 [expr {$rise(sblb) - 0.13}] -6.55 [expr {$rise(sblb) + 0.13}] [expr {$rcy + 0.13}]
-    via $c2 $pcy m1 m2 via1
-    via $rise(sbl) $rcy m1 m2 via1 h
-    rect m1 [expr {$rise(sbl) - 0.13}] [expr {$rcy - 0.105}] [expr {$rise(sbl) + 0.39}] [expr {$rcy + 0.105}]
-    rect m2 [expr {$rise(sbl) - 0.09}] [expr {$pcy - 0.145}] [expr {$c2 + 0.11}] [expr {$sense(sbl) + 0.1}]
-    rect m2 [expr {$w + 1.05}] [expr {$sense(sbl) - 0.145}] [expr {$c2 + 0.11}] [expr {$sense(sbl) + 0.1}]
+    # sense nodes up through the precharge drains to the column 1 mux outputs
+    lassign [dict get $reset c] rise(sbl) prail rise(sblb)
+    foreach name {sbl sblb} xv [list $c2 $c4] side {-1 1} {
+        set xr $rise($name)
+        via $xv $pcy m1 m2 via1
+        via $xr $rcy m1 m2 via1 h
+        rect m1 [expr {$xr - 0.13 * $side}] [expr {$rcy - 0.105}] \
+            [expr {$xr + 0.4 * $side}] [expr {$rcy + 0.105}]
+        rect m2 [expr {($xv + $xr) / 2.0 - 0.11}] [expr {$pcy - 0.145}] \
+            [expr {($xv + $xr) / 2.0 + 0.11}] [expr {$sense(upper) + 0.145}]
+        set mux [expr {$axis + 0.85 * $side}]
+        rect m2 [expr {min($mux, $xr) - 0.1}] [expr {$sense(upper) - 0.145}] \
+            [expr {max($mux, $xr) + 0.1}] [expr {$sense(upper) + 0.145}]
+    }
 
     # precharge and header
-    # PREB comes down on Metal2 at the column boundary. The shared rail
-    # crosses the VDD rail on Metal2 to reach the header.
+    # PREB comes down on Metal2 at the centre of column 1, between both pairs
+    # of bitlines and mux outputs. The shared rail runs along under both
+    # sense nodes to reach the header.
     set pgate [expr {[dict get $reset top] + 0.22}]
-    hwire m1 $pgate [expr {$w - 0.105}] [expr {[lindex [dict get $reset g] 1] + 0.13}]
-    via $w [expr {$pgate - 0.06}] m1 m2 via1 h
-    via $w $line(PREB) m1 m2 via1 h
-    vwire m2 $w [expr {$pgate - 0.205}] [expr {$line(PREB) + 0.145}]
+    set ypreb [expr {$line(PREB) - 0.09}]
+    lassign [dict get $reset g] pg0 pg1
+    hwire m1 $pgate [expr {$pg0 - 0.13}] [expr {$pg1 + 0.13}]
+    via $axis [expr {$pgate - 0.005}] m1 m2 via1 h h
+    via $axis $ypreb m1 m2 via1 h h
+    vwire m2 $axis [expr {$pgate - 0.105}] $ypreb
+
     set ry [expr {[dict get $reset bottom] - 0.19}]
     vwire m1 $prail [expr {$ry - 0.08}] [expr {[dict get $reset bottom] + 0.07}]
-    lassign [dict get $head c] hrail hvdd
-    hwire m1 $ry [expr {$prail - 0.08}] [expr {$hrail + 0.1}]
-    via $hrail [expr {$ry + 0.06}] m1 m2 via1 h
-    via $hrail -7.40 m1 m2 via1 h
-    vwire m2 $hrail -7.545 [expr {$ry + 0.205}]
+    lassign [dict get $head c] hvdd hrail
+    set hcy [dict get $head cy]
+
+    hwire m1 $ry [expr {$axis - 1.1}] [expr {$hrail + 0.145}]
+    via $hrail [expr {$ry + 0.03}] m1 m2 via1 h
+    via $hrail $hcy m1 m2 via1
+    vwire m2 $hrail [expr {$hcy - 0.145}] [expr {$ry + 0.1}]
+
+    # VDD on Metal2 beside both sense risers
+    # The one on the right hides sblb from the header's prail riser. The left
+    # one stands 0.1 um closer to sbl, which evens out the sense node loads.
+    foreach xv [list $hvdd 5.06] {
+        vwire m2 $xv [expr {$hcy - 0.145}] -6.4
+    }
+    via $hvdd $hcy m1 m2 via1
+    via 5.06 [expr {$line(VDD) - 0.005}] m1 m2 via1 h v
+
+    # SAE to the header, taken off the far end of the gate pad
     set hg [dict get $head g]
     set hy [dict get $head gy]
-    rect m1 [expr {$hg - 0.225}] [expr {$hy - 0.105}] [expr {$hg + 0.225}] [expr {$hy + 0.105}]
-    via $hg $hy m1 m2 via1 h
-    vwire m2 $hg [expr {$line(SAE) - 0.145}] [expr {$hy + 0.145}]
-    via $hg $line(SAE) m1 m2 via1 h
+    set xsae [expr {$hg + 0.28}]
+    rect m1 [expr {$hg - 0.13}] [expr {$hy - 0.105}] [expr {$hg + 0.425}] [expr {$hy + 0.105}]
+    via $xsae $hy m1 m2 via1 h
+    vwire m2 $xsae [expr {$line(SAE) - 0.1}] [expr {$hy + 0.1}]
+    via $xsae $line(SAE) m1 m2 via1 h h
 
     # VDD to the PMOS row, n-well tie on the rail
     set vout   [lindex [dict get $pout c] 1]
@@ -504,38 +549,54 @@ proc slice {} {
 
     # dummies to VSS
     # The left one is strapped above its diffusion and the right one below,
-    # clear of the pair's gate contacts.
+    # clear of the pair's gate contacts, and the right one reaches the side
+    # rail on Metal1. The dummies add VSS to the outer sblb drains, so the
+    # left strap runs on over the sbl line to load sbl alike.
     lassign [dict get $dleft c] x0 x1
     set xv [dict get $dleft g]
-    rect m1 [expr {$x0 - 0.13}] [expr {$ntop - 0.07}] [expr {$x1 + 0.13}] [expr {$above + 0.145}]
+    rect m1 [expr {$x0 - 0.13}] [expr {$ntop - 0.07}] [expr {$x1 + 0.13}] [expr {$above + 0.42}]
+    hwire m1 [expr {$above + 0.34}] [expr {$x0 - 0.13}] [expr {$c2 - 0.26}]
     polycut $xv $above
     via $x1 $above m1 m2 via1
     vwire m2 $x1 [expr {$line(VSS) - 0.145}] [expr {$above + 0.145}]
     set dummies [list $x1]
     lassign [dict get $dright c] x0 x1
-    set xv [dict get $dright g]
     rect m1 [expr {$x0 - 0.13}] [expr {$below - 0.145}] [expr {$x1 + 0.13}] [expr {$nbot + 0.07}]
-    polycut $xv $below
-    via $xv $below m1 m2 via1
-    vwire m2 $xv [expr {$line(VSS) - 0.145}] [expr {$below + 0.145}]
-    lappend dummies $xv
+    polycut [dict get $dright g] $below
+    hwire m1 $below $x1 [expr {$width + 0.105}]
+    via $width $below m1 m2 via1
 
     # output inverters
-    # Gates run from the PMOS through the NMOS to contacts below, one level
-    # each; drains join between the rows.
+    # The first pair takes its gates from above the VDD rail. The second takes
+    # them below the NMOS, one level each, and the drains join between the
+    # rows.
     lassign [dict get $nout g] gso gsob
-    lassign [dict get $nfirst g] gdt gdtb
     lassign [dict get $nfirst c] dt vss dtb
     set y [expr {[dict get $nout bottom] - 0.22}]
-    foreach g [list $gso $gsob $gdt $gdtb] step {0 0.34 0.68 1.07} {
+    foreach g [list $gso $gsob] step {0 0.34} {
         set gy($g) [expr {$y - $step}]
         rect poly [expr {$g - 0.065}] $gy($g) [expr {$g + 0.065}] $pbot
         polycut $g $gy($g)
     }
+
+    # first-stage gates up to the sense lines
+    # sblb's riser joins the column 0 mux output beside it.
+    set yc [expr {$line(VDD) + 0.36}]
+    foreach g [dict get $nfirst g] {
+        rect poly [expr {$g - 0.065}] [dict get $nfirst bottom] [expr {$g + 0.065}] $yc
+        polycut $g $yc
+        rect m1 [expr {$g - 0.13}] [expr {$yc - 0.08}] [expr {$g + 0.13}] [expr {$yc + 0.28}]
+        via $g [expr {$yc + 0.13}] m1 m2 via1
+    }
+    lassign [dict get $nfirst g] gdt gdtb
+    vwire m2 $gdt [expr {$yc - 0.015}] [expr {$sense(upper) + 0.145}]
+    via $gdt $sense(upper) m2 m3 via2 v h
+    rect m2 [expr {$gdtb - 0.1}] [expr {$yc - 0.015}] [expr {$gdtb + 0.1}] [expr {$sense(upper) + 0.145}]
+    rect m2 [expr {$gdtb - 0.1}] [expr {$sense(lower) - 0.145}] [expr {$w - 1.05}] [expr {$sense(upper) + 0.145}]
     foreach xv [concat [lrange [dict get $nout c] 0 0] [lrange [dict get $nout c] 2 2] $dt $dtb] {
         vwire m1 $xv [expr {$ntop - 0.07}] [expr {$pbot + 0.07}]
     }
-    rect m1 [expr {$vout - 0.13}] -8.94 [expr {$vout + 0.13}] -8.45
+    rect m1 [expr {$vout - 0.13}] [expr {$ncy + 0.07}] [expr {$vout + 0.13}] [expr {$ntop + 0.16}]
     foreach xv [list $vout $vss] nmos [list $nout $nfirst] {
         via $xv [dict get $nmos cy] m1 m2 via1
         vwire m2 $xv [expr {$line(VSS) - 0.145}] [expr {[dict get $nmos cy] + 0.145}]
@@ -545,25 +606,30 @@ proc slice {} {
     hwire m1 $gy($gso) [expr {$gso - 0.13}] [expr {$dt + 0.08}]
     rect m1 [expr {$dtb - 0.13}] [expr {$gy($gsob) - 0.08}] [expr {$dtb + 0.13}] $fbot
     hwire m1 $gy($gsob) [expr {$gsob - 0.13}] [expr {$dtb + 0.08}]
-    hwire m1 $gy($gdt) [expr {$gdt - 0.13}] 3.445
-    via 3.3 $gy($gdt) m1 m2 via1 h
-    square m2 3.3 $gy($gdt) 0.19
-    via 3.3 $gy($gdt) m2 m3 via2 h h
-    rect m3 3.155 [expr {$gy($gdt) - 0.1}] [expr {$c2 + 0.1}] [expr {$gy($gdt) + 0.1}]
-    rect m3 [expr {$c2 - 0.1}] [expr {$gy($gdt) - 0.1}] [expr {$c2 + 0.1}] [expr {$ncy + 0.145}]
-    via $c2 $ncy m1 m2 via1
-    rect m2 [expr {$c2 - 0.1}] [expr {$ncy - 0.36}] [expr {$c2 + 0.1}] [expr {$ncy + 0.36}]
-    via $c2 $ncy m2 m3 via2
-    hwire m1 $gy($gdtb) [expr {$gdtb - 0.13}] [expr {$c0 + 0.08}]
-    vwire m1 $c0 [expr {$gy($gdtb) - 0.08}] [expr {$nbot + 0.07}]
-    foreach xv [concat $vout $vss $dummies $tv] {via $xv $line(VSS) m1 m2 via1 h}
+
+    # sense lines
+    # The lines change places at the centre of column 1, sbl crossing on
+    # Metal4, so the precharge and its rail below see both alike.
+    set yu $sense(upper)
+    set yl $sense(lower)
+    set xend [expr {$axis + 1.1}]
+    rect m3 1.005 [expr {$yu - 0.1}] [expr {$axis - 0.315}] [expr {$yu + 0.1}]
+    rect m3 1.005 [expr {$yl - 0.1}] [expr {$axis + 0.1}] [expr {$yl + 0.1}]
+    rect m3 [expr {$axis - 0.1}] [expr {$yl - 0.1}] [expr {$axis + 0.1}] [expr {$yu + 0.1}]
+    rect m3 [expr {$axis - 0.1}] [expr {$yu - 0.1}] $xend [expr {$yu + 0.1}]
+    rect m3 [expr {$axis + 0.315}] [expr {$yl - 0.1}] $xend [expr {$yl + 0.1}]
+    via [expr {$axis - 0.46}] $yu m3 m4 via3 h h
+    via [expr {$axis + 0.46}] $yl m3 m4 via3 h v
+    rect m4 [expr {$axis - 0.605}] [expr {$yu - 0.1}] [expr {$axis + 0.56}] [expr {$yu + 0.1}]
+    rect m4 [expr {$axis + 0.36}] [expr {$yl - 0.145}] [expr {$axis + 0.56}] [expr {$yu + 0.1}]
 
     # ground: Metal2 down the slice sides, substrate ties under the rail
+    foreach xv [concat $vout $vss $dummies $tv] {via $xv $line(VSS) m1 m2 via1 h}
     foreach xv [list 0 $width] {
         vwire m2 $xv [expr {$line(VSS) - 0.145}] 0
         via $xv $line(VSS) m1 m2 via1 h
     }
-    foreach xv {1.5 4.0 6.5} {
+    foreach xv {1.5 4.0 7.2} {
         rect psd [expr {$xv - 0.45}] [expr {$line(VSS) - 0.15}] [expr {$xv + 0.45}] [expr {$line(VSS) + 0.15}]
         foreach dx {-0.17 0.17} {square psc [expr {$xv + $dx}] $line(VSS) 0.08}
     }
@@ -582,7 +648,7 @@ proc slice {} {
     set ym [expr {($ntop + $pbot) / 2.0}]
     pin SO  m1 [lindex [dict get $nout c] 0] $ym
     pin SOB m1 [lindex [dict get $nout c] 2] $ym
-    foreach {name x y} {bl0 0.64 -0.3 blb0 3.36 -0.3 bl1 4.64 -0.3 blb1 7.36 -0.3 sbl 3.0 -5.60 sblb 4.0 -6.05} {
+    foreach {name x y} {bl0 0.64 -0.3 blb0 3.36 -0.3 bl1 4.64 -0.3 blb1 7.36 -0.3 sbl 3.6 -6.00 sblb 3.6 -6.45} {
         point $x $y
         label $name c [expr {$name in {sbl sblb} ? "m3" : "m2"}]
     }
