@@ -58,10 +58,10 @@ Xwdl1  bll1 blbl1 dwl dwbl wsel1 0 wdrv
 Xmuxl  bll0 blbl0 bll1 blbl1 s0 s0b s1 s1b sbll sblbl vdd 0 colmux
 Xsal   sbll sblbl sae preb sol sobl vdd 0 senseamp
 
-* sense-node wire of the drawn slice (extraction, 5.57 and 5.46 fF), which
+* sense-node wire of the drawn slice (extraction, 5.98 and 6.07 fF), which
 * the full slice carries in its own netlist
-CWsbll  sbll  0 5.5f
-CWsblbl sblbl 0 5.5f
+CWsbll  sbll  0 6.0f
+CWsblbl sblbl 0 6.0f
 
 Xdinl  di dwl dwbl vdd 0 datain
 Xdoutl sol sobl qen ql vdd 0 dout

@@ -85,7 +85,7 @@ Xlpre11 VDD VDD PREB VDD precharge
 Xlpre12 VDD VDD PREB VDD precharge
 Xlpre13 VDD VDD PREB VDD precharge
 XPLSP PREB VDD VDD VDD sg13_lv_pmos w=8.40u l=0.13u $ 7 x 3 x 0.40 um
-CWPREB PREB VSS 34.9f
+CWPREB PREB VSS 31.8f
 
 * write drivers
 Xlwd0  VSS VSS VSS VSS WSEL0 VSS wdrv
@@ -102,8 +102,8 @@ Xlwd10 VSS VSS VSS VSS WSEL1 VSS wdrv
 Xlwd11 VSS VSS VSS VSS WSEL1 VSS wdrv
 Xlwd12 VSS VSS VSS VSS WSEL1 VSS wdrv
 Xlwd13 VSS VSS VSS VSS WSEL1 VSS wdrv
-CWWSEL0 WSEL0 VSS 23.0f
-CWWSEL1 WSEL1 VSS 16.1f
+CWWSEL0 WSEL0 VSS 24.1f
+CWWSEL1 WSEL1 VSS 17.4f
 
 * column mux selects
 Xlmux0 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
@@ -113,15 +113,15 @@ Xlmux3 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
 Xlmux4 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
 Xlmux5 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
 Xlmux6 VDD VDD VDD VDD S0 S0B S1 S1B VDD VDD VDD VSS colmux
-CWS0  S0  VSS 27.4f
-CWS0B S0B VSS 13.8f
-CWS1  S1  VSS 27.3f
-CWS1B S1B VSS 23.0f
+CWS0  S0  VSS 25.9f
+CWS0B S0B VSS 13.0f
+CWS1  S1  VSS 25.8f
+CWS1B S1B VSS 23.4f
 
 * sense-amplifier tails and output latch enables
 XNLSAE SAE VSS VSS VSS sg13_lv_nmos w=21.0u l=0.13u ng=14 $ 7 tails of 3 um
 XPLSAE SAE VDD VDD VDD sg13_lv_pmos w=5.60u l=0.13u ng=7 $ 7 sense precharge headers of 0.8 um
-CWSAE SAE VSS 28.5f
+CWSAE SAE VSS 30.2f
 XNLQEN QEN VSS VSS VSS sg13_lv_nmos w=12.6u l=0.13u ng=7 $ 7 x (2 x 0.60 + 0.60) um
 XPLQEN QEN VDD VDD VDD sg13_lv_pmos w=7.00u l=0.13u ng=7 $ 7 x 1.00 um
 CWQEN QEN VSS 9.6f

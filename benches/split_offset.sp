@@ -44,8 +44,8 @@ CBLB1 blb1 0 14f
 Xmux  bl0 blb0 bl1 blb1 s0 s0b s1 s1b sbl sblb vdd 0 colmux
 Xsa   sbl sblb sae preb so sob vdd 0 senseamp
 Xdout so sob qen q vdd 0 dout
-CWsbl  sbl  0 5.5f
-CWsblb sblb 0 5.5f
+CWsbl  sbl  0 6.0f
+CWsblb sblb 0 6.0f
 CWso   so   0 1.2f
 CWsob  sob  0 1.2f
 CQ     q    0 10f

@@ -58,11 +58,11 @@ CQL   q 0 10f
 
 * slice wire
 * The sense nodes carry their wire in the extraction of the drawn slice
-* (5.57 and 5.46 fF); the other nets the bit level's estimate.
+* (5.98 and 6.07 fF); the other nets the bit level's estimate.
 CWdw   dw   0 1.2f
 CWdwb  dwb  0 1.2f
-CWsbl  sbl  0 5.5f
-CWsblb sblb 0 5.5f
+CWsbl  sbl  0 6.0f
+CWsblb sblb 0 6.0f
 CWso   so   0 1.2f
 CWsob  sob  0 1.2f
 

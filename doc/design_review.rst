@@ -285,3 +285,92 @@ corners too. The findings below held for the circuit as first landed.
      - Tighter settings only where a figure needs them.
      - CI wall time recorded at each landing; ``ci_time`` on the pending
        list until met.
+
+4. Review of the second step's changes
+======================================
+
+The changes of this step (read clock, QEN opened with it, screen gate, sense
+precharge behind an SAE header, drawn slice and its loads, lumped column on
+fingers, simulator settings) were written down as amendments to the plan and
+given, with the specification and the plan, to one reviewer who had no part
+in them and read nothing else.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The amendments left CE out of the read clock, so a CE-low cycle with
+       WE low would raise RCLK, open QEN and the mux and fire SAE on a zero
+       split, and Q could change without a read.
+     - plan text only
+     - CLKD itself is gated by the registered CE in ``ctrl`` (NAND of the
+       replica and CE), so RCLK, QEN, the mux selects and SAE stay low in a
+       CE-low cycle. The amendment now says so.
+     - ``macro`` and ``power_up`` benches check that Q holds through the
+       CE-low cycle after the last read (part of ``bit_errors``).
+   * - N2
+     - The guard is held only for the nominal cell and the weakest of 30
+       draws (about 2 sigma). A cell weakened by a defect gains more read
+       current from 1.08 V to 1.2 V than the nominal cell, so its guard can
+       exceed 1 (estimate: 1.16 for a cell with a quarter of the nominal
+       current) and it can pass the tester and fail in the field.
+     - false pass risk
+     - Open. A guard figure on a boundary cell (weakened until its normal
+       split at 1.08 V, 0 C is about three offset sigma) is to join the
+       split command, and the screen gate to be set by it.
+     - Open: ``screen_boundary`` on the pending list.
+   * - N3
+     - The guard has no lower bound: a screen tap so early that every part
+       fails on the tester still passes it.
+     - weak check
+     - The split command prints the weakest draw's screen split at 1.2 V,
+       27 C over the offset sigma.
+     - Project row ``screen_margin`` (at least 6), every corner.
+   * - N4
+     - With capacitance-only extraction the wordline's resistance is not
+       simulated; a poly wordline across the 67 um row would lag the far
+       cell by 70 to 100 ps.
+     - weak check
+     - The wordlines run in Metal3 from edge to edge of every slice, each
+       cell's gate reached by a via stack, so the row's resistance is tens
+       of ohms.
+     - Drawn slice (``signoff/slice.toml``, LVS).
+   * - N5
+     - One macro part costs 992 s of CPU, so the macro runs alone fill
+       about 33 min of CI on eight cores.
+     - costs the CI aim
+     - The settings were chosen against the reference (README section 4);
+       the parts that judge only bit errors share the deck of the power
+       row, because the locked rows name one bench.
+     - ``ci_time`` on the pending list with its figure.
+   * - N6
+     - The read path might load the strobes with the other slices' wire
+       but not their gates, so SAE would fire early in the split bench.
+     - weak check
+     - The read path holds the seven other slices' precharge, write driver,
+       mux, tail, header and latch-enable gates as devices, beside eight
+       slices' extracted wire.
+     - ``split`` and ``column`` benches; ``access_time`` on the whole macro.
+   * - N7
+     - The split is now taken after the mux, about 0.6 of the bitline
+       split, so a model that builds it from read current, time and bitline
+       capacitance would overstate it.
+     - false pass risk (stretch row)
+     - The model is to take the split's mean and spread at the sense
+       inputs from the split command.
+     - Open: comes with the model (``model_bench`` on the pending list).
+   * - N8
+     - Plan text out of date: the screen is a stronger gate on the last
+       chain node rather than an earlier node; CLK to wordline is 1.30 ns
+       at ss, 0 C against the 1.2 ns budget; the mux loses about 40% of the
+       bitline split against its 5% budget; QEN no longer follows SAE.
+     - plan text only
+     - Recorded in README section 1 and here. The access and split rows,
+       which the budgets served, are met.
+     - ``access_time``, ``split_ratio``.

@@ -159,3 +159,27 @@ the outer gate-to-drain fringe by ng. At ff the split error was 2.69% and the
 droop error 11.5%, so lumped_leakage failed. The missing fringe is added from
 each bitline to the lumped wordline, after which an AC run of the two
 bitlines agrees exactly.
+
+14. Wordline load counted twice
+===============================
+
+The first split run on the drawn cells gave 44.7 mV at ss, 0 C, where the
+same circuit with schematic cells gave 106 mV, and split_ratio fell to 1.8.
+The read path loaded each wordline with eight slices' extracted wire
+(31.7 fF), while the sixteen bitcells on it were now the drawn cell, whose
+own extraction already carries 1.85 fF of that wire each. The wordline rose
+about 50 ps later and slower. The read path now adds only the 2.0 fF that
+the cells do not carry.
+
+15. PREB coupled into one bitline of each pair
+==============================================
+
+Against the extracted slice, the lumped column's split at SAE was 11% below
+the drawn column's at tt (lumped_vs_full failed). Before the wordline rose,
+the drawn column's BLB already sat 23 to 30 mV above its BL. The PREB riser
+on Metal2 at the column boundary ran beside blb0 and bl1 for about 4 um
+(0.53 fF against 0.15 fF on bl0), so the rising PREB lifted one bitline of
+each pair: an offset in favour of one data value in column 0 and of the
+other in column 1. SAE, S0B and the sense tail were also coupled unequally
+to sbl and sblb (up to 0.09 fF). The routing was redrawn symmetric about
+each pair.

@@ -36,10 +36,10 @@ CFBLB BLB WLX 0.392f
 
 * bitline wire
 * The mean of bl0, blb0, bl1 and blb1 in the extraction of the drawn slice
-* (signoff extract of signoff/slice.toml: 9.73, 9.78, 9.86 and 9.66 fF), less
+* (signoff extract of signoff/slice.toml: 9.61, 9.77, 9.87 and 9.57 fF), less
 * the 0.56 fF that the drawn cell under evaluation carries on its own
 * bitline.
-CWBL  BL  VSS 9.2f
-CWBLB BLB VSS 9.2f
+CWBL  BL  VSS 9.15f
+CWBLB BLB VSS 9.15f
 
 .ends column_lumped

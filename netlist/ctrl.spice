@@ -90,8 +90,8 @@ XPW0C ws0b a0b VDD VDD sg13_lv_pmos w=0.80u l=0.13u $ drives the WSEL0 inverter
 XNW0A ws0b CLKD ws0m VSS sg13_lv_nmos w=1.20u l=0.13u $ 3-stack
 XNW0B ws0m WE ws0n VSS sg13_lv_nmos w=1.20u l=0.13u $ 3-stack
 XNW0C ws0n a0b VSS VSS sg13_lv_nmos w=1.20u l=0.13u $ 3-stack
-XNWS0 WSEL0 ws0b VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ 8 write drivers and 10 fF wire
-XPWS0 WSEL0 ws0b VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 $ p/n 2
+XNWS0 WSEL0 ws0b VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=4 $ holds the idle select against coupling from PREB and the mux lines
+XPWS0 WSEL0 ws0b VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 $ 8 write drivers and 23 fF of drawn wire
 
 XPW1A ws1b CLKD VDD VDD sg13_lv_pmos w=0.80u l=0.13u $ drives the WSEL1 inverter
 XPW1B ws1b WE VDD VDD sg13_lv_pmos w=0.80u l=0.13u $ drives the WSEL1 inverter
@@ -99,8 +99,8 @@ XPW1C ws1b A0 VDD VDD sg13_lv_pmos w=0.80u l=0.13u $ drives the WSEL1 inverter
 XNW1A ws1b CLKD ws1m VSS sg13_lv_nmos w=1.20u l=0.13u $ 3-stack
 XNW1B ws1m WE ws1n VSS sg13_lv_nmos w=1.20u l=0.13u $ 3-stack
 XNW1C ws1n A0 VSS VSS sg13_lv_nmos w=1.20u l=0.13u $ 3-stack
-XNWS1 WSEL1 ws1b VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 $ 8 write drivers and 10 fF wire
-XPWS1 WSEL1 ws1b VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 $ p/n 2
+XNWS1 WSEL1 ws1b VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=4 $ holds the idle select against coupling from PREB and the mux lines
+XPWS1 WSEL1 ws1b VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 $ 8 write drivers and 16 fF of drawn wire
 
 * ----------------------------------------------------------------------------
 * Read clock
