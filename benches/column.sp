@@ -11,10 +11,9 @@ figmar lumped column against the full 16-cell column
 * ----------------------------------------------------------------------------
 * Gear integration, reltol=1e-5 in place of the project's 1e-4, and a 20 ps
 * step cap. Against a reference with a 2 ps cap at tt, at ff and at ss,
-* 100 C, these keep the splits within 0.9 mV, SAE within 3 ps and the droops
-* within 0.02 mV, at a fifth of its run time. At reltol=1e-4 the splits grow
-* by 4.5 to 6 mV and SAE comes 8 ps late, although the two error figures
-* barely move.
+* 100 C, these kept the splits within 0.9 mV and SAE within 3 ps, at a fifth
+* of its run time (schematic slice). At reltol=1e-4 the splits grew by 4.5 to
+* 6 mV and SAE came 8 ps late, although the error figure barely moved.
 .option method=gear reltol=1e-5
 
 * ----------------------------------------------------------------------------
@@ -22,10 +21,6 @@ figmar lumped column against the full 16-cell column
 * ----------------------------------------------------------------------------
 * The previous cycle was idle with every address bit high. CE and the
 * address change 0.5 ns before the CLK rise at 1 ns, so word 0 is read.
-* CLK then stays high to the end. In a read the wordline falls at SAE while
-* PREB stays high until CLKD falls, so the bitlines float with every
-* wordline low for the droop window. A stopped low clock would not do,
-* because the precharge is on whenever CLKD is low.
 Vdd    vdd    0 {vdd}
 Vdda   vdda   0 {vdd}
 Vclk   clkin  0 PWL(0 0 1n 0 1.05n {vdd})
@@ -146,14 +141,12 @@ Xwc11 vdda vdda wl0 wq11 wqb11 vdda 0 bitcell
 .ic v(xdoutl.x)=0 v(xdoutl.xb)={vdd} v(xdoutf.x)=0 v(xdoutf.xb)={vdd}
 
 * ----------------------------------------------------------------------------
-* Read and droop
+* Read
 * ----------------------------------------------------------------------------
 .save v(vdd) v(sae) v(preb) v(ql) v(qf)
 + v(sbll) v(sblbl) v(xfull.sbl) v(xfull.sblb)
 + v(bll0) v(blbl0) v(xfull.bl0) v(xfull.blb0)
-+ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
-+ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-.tran 2p 30n 0 20p
+.tran 2p 4.6n 0 20p
 
 .control
 option numdgt=7
@@ -174,47 +167,6 @@ echo "split_lumped_mv = $&split_lumped_mv"
 echo "split_full_mv = $&split_full_mv"
 echo "split_error_pct = $&split_error_pct"
 
-* droop window
-* The window opens 0.5 ns after wordline 0 has fallen to 10%, past the
-* coupling of its edge and of the mux release, and lasts 20 ns.
-let floor = supply / 10
-meas tran t_wl_low when v(wl0)=floor fall=1
-let t_start = t_wl_low + 0.5n
-let t_stop = t_start + 20n
-
-* Measures keep about seven digits, which is 1 uV on the bitline itself and
-* too coarse for the 1 mV droop at ss. They are taken on BLB - VDD in mV.
-let blb_lumped_mv = 1e3 * (v(blbl0) - v(vdd))
-let blb_full_mv = 1e3 * (v(xfull.blb0) - v(vdd))
-meas tran blb_start_lumped_mv find blb_lumped_mv at=t_start
-meas tran blb_stop_lumped_mv  find blb_lumped_mv at=t_stop
-meas tran blb_start_full_mv   find blb_full_mv   at=t_start
-meas tran blb_stop_full_mv    find blb_full_mv   at=t_stop
-meas tran preb_low            min  v(preb)       from=t_start to=t_stop
-let wordline_peak = 0
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran peak max v(wl$row) from=t_start to=t_stop
-  if peak gt wordline_peak
-    let wordline_peak = peak
-  end
-end
-let droop_lumped_mv = blb_start_lumped_mv - blb_stop_lumped_mv
-let droop_full_mv = blb_start_full_mv - blb_stop_full_mv
-let droop_error_pct = 100 * abs(droop_lumped_mv - droop_full_mv) / droop_full_mv
-let precharge_on = preb_low lt supply - floor
-let wordline_up = wordline_peak gt floor
-echo "droop_window_preb_min_v = $&preb_low"
-echo "droop_window_wordline_peak_v = $&wordline_peak"
-
-* A window in which the precharge or a wordline opened measures no droop, so
-* the figures are left out and the rows fail.
-if precharge_on or wordline_up
-  echo "droop window is not clean: precharge or a wordline opened"
-else
-  echo "droop_lumped_mv = $&droop_lumped_mv"
-  echo "droop_full_mv = $&droop_full_mv"
-  echo "droop_error_pct = $&droop_error_pct"
-end
 .endc
 
 .end

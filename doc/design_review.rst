@@ -374,3 +374,13 @@ in them and read nothing else.
      - Recorded in README section 1 and here. The access and split rows,
        which the budgets served, are met.
      - ``access_time``, ``split_ratio``.
+   * - N9
+     - Found in the extraction of the symmetric slice: each write pass gate's
+       data contact sits beside its own bitline's contact, so DW and DWB
+       couple unequally into each bitline pair (0.10 to 0.14 fF). A DW
+       toggle during the split would put about 25 mV on the pair.
+     - costs margin if timed wrong
+     - None needed: the data registers change at the CLK edge, and CLKD,
+       which releases the precharge, waits for a replica of the registers'
+       clock-to-Q, so DW and DWB settle while the bitlines are still held.
+     - ``macro`` bench, whose data pins change every cycle.

@@ -13,11 +13,16 @@ Xcell BL BLB WL q qb VDDA VSS bitcell
 * area are those of 15 cells. One 15 times wider finger leaks 0.61 of 15 cells
 * at ff, 100 C. Fingers are used rather than m=15, because m copies share one
 * mismatch draw.
-* The junctions are given as exactly 15 times those of bitcell.spice,
-* because the kit's ng=15 default merges the diffusion between fingers, which
-* 15 separate cells do not. They must follow the bitcell when it is resized.
-XPG0X BL   WLX qx   VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.8325p pd=11.1u as=1.125p  ps=14.4u $ 15 access devices
-XPG1X BLB  WLX qbx  VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.8325p pd=11.1u as=1.125p  ps=14.4u $ 15 access devices
+* The junctions are given as 15 times those of bitcell.spice, because the
+* kit's ng=15 default merges the diffusion between fingers, which 15 separate
+* cells do not. They must follow the bitcell when it is resized. The access
+* drains are the exception: the cell under evaluation is the drawn lone
+* cell, whose bitline contact is not shared (0.1005 pm2 and 1.34 um against
+* 0.0555 pm2 and 0.74 um in the array), so the lumped drains carry 16 array
+* drains less that cell's, and the bitline's junction leakage and
+* capacitance total those of the drawn column.
+XPG0X BL   WLX qx   VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.7875p pd=10.5u as=1.125p  ps=14.4u $ 15 access devices
+XPG1X BLB  WLX qbx  VSS  sg13_lv_nmos w=2.25u l=0.13u ng=15 ad=0.7875p pd=10.5u as=1.125p  ps=14.4u $ 15 access devices
 XPD0X qx   qbx VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=15 ad=1.125p  pd=14.4u as=0.99p   ps=11.1u $ 15 pull-downs
 XPD1X qbx  qx  VSS  VSS  sg13_lv_nmos w=4.50u l=0.13u ng=15 ad=1.125p  pd=14.4u as=0.99p   ps=11.1u $ 15 pull-downs
 XPU0X qx   qbx VDDA VDDA sg13_lv_pmos w=2.25u l=0.26u ng=15 ad=1.5075p pd=20.1u as=0.8325p ps=11.1u $ 15 pull-ups
