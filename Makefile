@@ -62,20 +62,25 @@ macro: netlists
 # ----------------------------------------------------------------------------
 # Crossings of the supply and temperature ranges, outside CI
 # ----------------------------------------------------------------------------
-# Every process at both supply ends and both temperature ends, then a second
-# seed set for the cell benches. Logs and tables in build/crossings; the
-# results are recorded in doc/crossings.rst.
+# Every process at both supply ends and both temperature ends, which holds
+# every crossing that the ranges allow, then a second seed set for the cell
+# benches. Logs in build/crossings; the results are recorded in
+# doc/crossings.rst.
 
-CROSSING_BENCHES := rsnm wm split leakage column
+CROSSING_BENCHES := rsnm wm split leakage column droop
 
 crossings: netlists layout
 	@mkdir -p build/crossings
+	@status=0; \
 	$(SIGNOFF) sim tools/crossings.toml $(CROSSING_BENCHES) --corner ss,ff,sf,fs \
 	    --at vdd=1.08,1.32 --at temp=0,100 --out build/crossings/main \
-	    > build/crossings/main.log 2>&1; status=$$?; cat build/crossings/main.log; exit $$status
+	    > build/crossings/main.log 2>&1 || status=1; \
+	cat build/crossings/main.log; \
 	$(SIGNOFF) sim tools/crossings.toml rsnm wm --corner ss,ff,sf,fs \
 	    --at vdd=1.08,1.32 --at temp=0,100 --seed 2 --out build/crossings/seed2 \
-	    > build/crossings/seed2.log 2>&1; status=$$?; cat build/crossings/seed2.log; exit $$status
+	    > build/crossings/seed2.log 2>&1 || status=1; \
+	cat build/crossings/seed2.log; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

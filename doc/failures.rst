@@ -183,3 +183,31 @@ each pair: an offset in favour of one data value in column 0 and of the
 other in column 1. SAE, S0B and the sense tail were also coupled unequally
 to sbl and sblb (up to 0.09 fF). The routing was redrawn symmetric about
 each pair.
+
+16. Lumped leakage droop off by more than 5%
+============================================
+
+``lumped_leakage`` compares the droop of the high bitline of the lumped
+column with the drawn column's, with every wordline low and the precharge
+off for 20 ns, at ff and ss, 100 C. It is missed after three attempts and
+stays on ``signoff/pending``:
+
+1. Droop after a read, in the column bench: 7.0% at ff and 30% at ss
+   against the extracted slice, where the schematic slice had given 0.17%
+   and 0.36%.
+2. A droop bench of its own (``benches/droop.sp``) from a precharged start,
+   with the drawn slice's PREB-to-bitline coupling added to the lumped
+   column: 20.1% at ff and 54.2% at ss.
+3. The same bench without the added coupling: 5.8% at ff and 22.0% at ss;
+   with the lumped access drains set to the drawn column's totals, 6.2% at
+   ff and 22.7% at ss (``signoff sim signoff/figmar.toml droop`` at ff and
+   ss, 100 C, on the extracted slice).
+
+Cause, as far as the runs show: at ss, 100 C the bitline droops only about
+0.2 mV in 20 ns, and most of that is the off precharge device discharging
+the 38 to 50 mV lift that PREB's rising edge couples onto the bitline. The
+lift depends on the wire coupling of the drawn slice, which the lumped
+column does not copy, so the droop compares the wiring more than the cells'
+leakage. Left open until the rest of the specification is built; the idea
+to try then is a bench that removes the lift before the droop window, with
+PREB held off and the bitlines set from a source that is then opened.
