@@ -64,8 +64,8 @@ macro: netlists
 # ----------------------------------------------------------------------------
 # Every process at both supply ends and both temperature ends, which holds
 # every crossing that the ranges allow, then a second seed set for the cell
-# benches. Logs in build/crossings; the results are recorded in
-# doc/crossings.rst.
+# benches. Logs in build/crossings, tables typed out into
+# doc/crossings_tables.rst, which doc/crossings.rst includes.
 
 CROSSING_BENCHES := rsnm wm split leakage column droop
 
@@ -80,6 +80,7 @@ crossings: netlists layout
 	    --at vdd=1.08,1.32 --at temp=0,100 --seed 2 --out build/crossings/seed2 \
 	    > build/crossings/seed2.log 2>&1 || status=1; \
 	cat build/crossings/seed2.log; \
+	$(PYTHON) tools/crossings_table.py build/crossings > doc/crossings_tables.rst || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

@@ -48,7 +48,8 @@ and the run that shows the fix. Rows marked open are on ``signoff/pending``.
        least 50 seeded draws with the corner's mismatch section, and the
        bench fails if the draws do not spread.
      - ``split`` bench at tt, ss and ff, 0 C and 100 C (``split_ratio``);
-       ``split_ratio_screen`` printed. The planted chain fault is open.
+       ``split_ratio_screen`` printed. The planted fault ``fault_chain``
+       (SCREEN select inverted) fails ``screen_guard``.
    * - R3
      - The sense amplifier's own precharge stayed on while SAE was low, so it
        fed the bitlines through the mux, clamped the split below 6 sigma at
@@ -90,8 +91,10 @@ and the run that shows the fix. Rows marked open are on ``signoff/pending``.
      - blocks the drawn-block check
      - The slice is listed with its own layout in an analog configuration,
        with ties at least every 8 cells.
-     - Open: comes with the drawn slice (``slice_layout`` on the pending
-       list).
+     - ``signoff/slice.toml``: DRC on the kit's deck (LU.b among its rules),
+       LVS and extraction of the slice and the bitcell. The planted fault
+       ``fault_layout`` (a bitline opened at a mirrored abutment) fails the
+       slice's LVS.
    * - R8
      - A bit-failure model with a Gaussian tail of the smaller read lobe, one
        write side and no spread of the cell current underestimates the
@@ -209,7 +212,9 @@ corners too. The findings below held for the circuit as first landed.
      - The lumped devices have 15 fingers (off-current ratio 0.99 to 1.00
        at every corner, device-level run), with the fringe that the kit
        divides by ng added back (doc/failures.rst, 13).
-     - Project row ``lumped_leakage`` at ff and ss, 100 C.
+     - Project row ``lumped_leakage`` at ff and ss, 100 C. Missed after
+       three attempts (6.2% at ff and 22.7% at ss, doc/failures.rst, 16),
+       on the pending list.
    * - D10
      - The sense precharge fought the latched state for 0.5 ns a cycle.
      - costs power
@@ -220,7 +225,7 @@ corners too. The findings below held for the circuit as first landed.
        metastable for up to 2 ns.
      - useless power, simulator-dependent figures
      - The chain starts from RCLK, the read clock.
-     - ``power``; the macro decks run without the 100 ps step cap.
+     - ``power``; the macro decks run on a 1 ns step cap in place of 100 ps.
    * - D12
      - Hold time at the pins of about 0.1 ns at ff.
      - breaks function with a same-edge controller

@@ -203,11 +203,11 @@ stays on ``signoff/pending``:
    ff and 22.7% at ss (``signoff sim signoff/figmar.toml droop`` at ff and
    ss, 100 C, on the extracted slice).
 
-Cause, as far as the runs show: at ss, 100 C the bitline droops only about
-0.2 mV in 20 ns, and most of that is the off precharge device discharging
-the 38 to 50 mV lift that PREB's rising edge couples onto the bitline. The
-lift depends on the wire coupling of the drawn slice, which the lumped
-column does not copy, so the droop compares the wiring more than the cells'
-leakage. Left open until the rest of the specification is built; the idea
-to try then is a bench that removes the lift before the droop window, with
-PREB held off and the bitlines set from a source that is then opened.
+Cause, not found. At ss, 100 C the bitline droops only about 0.2 mV in
+20 ns, and most of that is the off precharge device discharging the 38 to
+50 mV lift that PREB's rising edge couples onto the bitline. The lift was
+first taken for the cause, but the crossings run (doc/crossings.rst) shows
+the two columns' lifts within 1.5 mV of each other while their droops differ
+by 23 to 38% at ss, 100 C and by 1.7 to 6.5 times at sf, so the gap lies in
+the leakage paths rather than in the lift. Left open until the rest of the
+specification is built.
