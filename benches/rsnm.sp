@@ -51,9 +51,9 @@ Rforce_qb  force_qb qb 1T
 * Butterfly
 * ----------------------------------------------------------------------------
 
-* A sweep step of VDD/1000 at the default reltol. Against a reference with a
-* step of VDD/10000 and reltol=1e-6 (10 draws at ss), every margin moved by
-* at most 0.01 mV.
+* A sweep step of VDD/1000 at the project's reltol=1e-4. Against a
+* reference with a step of VDD/10000 and reltol=1e-6 (10 draws at ss), every
+* margin moved by at most 0.01 mV.
 .control
 let step = vmax / 1000
 

@@ -8,8 +8,8 @@ split_offset    flip point of one mismatch draw of colmux and senseamp
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELL@
-* Gear integration at the default reltol with a 2 ps step. Against a
-* reference with reltol=1e-5, a 0.5 ps step and two more bisection steps
+* Gear integration at the project's reltol=1e-4 with a 2 ps step. Against
+* a reference with reltol=1e-5, a 0.5 ps step and two more bisection steps
 * (16 draws at ss, 1.08 V, 0 C), every flip point moved by at most 0.07 mV
 * and the offset sigma by 0.06%.
 .option method=gear

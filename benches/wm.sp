@@ -39,9 +39,9 @@ Vblb  blb 0 PWL(0 {vdd} {20n + ramp} {vdd} {20n + 2 * ramp} 0)
 * Flip points
 * ----------------------------------------------------------------------------
 
-* Gear integration at the default reltol with a 100 ps step cap. Against a
-* reference with reltol=1e-5 and a 10 ps cap (10 draws at ss), every flip
-* point moved by at most 0.14 mV.
+* Gear integration at the project's reltol=1e-4 with a 100 ps step cap.
+* Against a reference with reltol=1e-5 and a 10 ps cap (10 draws at ss),
+* every flip point moved by at most 0.14 mV.
 .option method=gear
 .tran 10p {25n + 2 * ramp} 0 100p
 

@@ -389,3 +389,43 @@ in them and read nothing else.
        which releases the precharge, waits for a replica of the registers'
        clock-to-Q, so DW and DWB settle while the bitlines are still held.
      - ``macro`` bench, whose data pins change every cycle.
+
+5. Findings in the extracted sign-off run
+=========================================
+
+The whole sign-off run on the extracted slice and the crossings run were
+read against the plan's budgets. The findings below have no reviewer of
+their own yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At tt the macro's read bitlines fall almost to ground within about
+       0.5 ns of the wordline, so VDDA restores about 280 fC every read
+       cycle and the macro draws 182.3 uW against the 150 uW budget.
+     - costs power
+     - Open (doc/failures.rst, 18).
+     - ``power`` row (limit met); ``power_budget`` on the pending list.
+   * - E2
+     - The macro decks' settings were chosen against a reference run that
+       held the slice's schematic, which carries no wire, so the reference
+       power (140.52 uW) was that of bitlines about 10 fF lighter.
+     - weak check
+     - The reference was run again on the extracted slice: 181.99 uW
+       against the decks' 182.29 uW (0.17%), the same bit errors, t_q one
+       output step apart (doc/failures.rst, 17).
+     - README section 4; the macro decks' comment.
+   * - E3
+     - At the sf crossings the lumped column droops up to 6.5 times as much
+       as the drawn column with the wordlines low, a case that the locked
+       corners do not show.
+     - the technique's own error
+     - Open, with ``lumped_leakage`` (doc/failures.rst, 16).
+     - doc/crossings.rst; ``lumped_leakage`` on the pending list.

@@ -71,6 +71,8 @@ The first 40 ns of that run then passed with four settings: trapezoidal
 with a 100 ps cap (80 s), gear with KLU and rshunt (93 s), trapezoidal with
 rshunt (70 s) and gear without KLU (101 s). The decks use trapezoidal
 integration, KLU and a 100 ps cap, which adds no element to the circuit.
+Since the sense latch fires in reads only, every macro deck, the 0.95 V
+parts included, runs to its end with a 1 ns cap, and the decks use that.
 
 7. Wordline peak from the start of the transient
 ================================================
@@ -211,3 +213,35 @@ the two columns' lifts within 1.5 mV of each other while their droops differ
 by 23 to 38% at ss, 100 C and by 1.7 to 6.5 times at sf, so the gap lies in
 the leakage paths rather than in the lift. Left open until the rest of the
 specification is built.
+
+17. Settings reference on the slice's schematic
+===============================================
+
+The macro decks' settings were chosen against a reference run of part 0 at
+tt with gear and reltol=1e-5 (140.52 uW). That run and the cheaper runs
+beside it held the slice's schematic, which carries no wire because the
+drawn layout replaces it, so each bitline lacked about 10 fF and the power
+was 23% below the 182.3 uW that the whole sign-off run then gave on the
+extracted slice. The reference was run again on the extracted slice (gear,
+reltol=1e-5, 100 ps cap): 181.99 uW, t_q 1.36 ns, 0 bit errors, 3,230 s of
+CPU. The decks' settings gave 182.29 uW (0.17% above), t_q 1.38 ns (one
+20 ps output step) and 0 bit errors, so they stand, and the decks now quote
+the new reference.
+
+18. Read bitlines swing almost to ground at tt
+==============================================
+
+The whole sign-off run gave 182.3 uW at tt against the plan's 150 uW budget
+(the 300 uW limit is met), with 35.5 uW of it drawn from VDDA. A rerun of
+the same deck (macro part 0 at tt, extracted slice) with more nodes saved
+showed each read cycle drawing 276 to 281 fC from VDDA, and 309 to 318 fC
+each write cycle. In a read, bit 0's selected bitline fell from 1.17 V to
+0.14 V in the 0.25 ns around SAE and reached ground before the wordline
+fell. Column 1's bitline fell alike although the read selected column 0,
+which points at the cells themselves discharging the bitlines within about
+0.5 ns at tt (column 1's select was not saved). The
+split command reports 157 mV between the sense inputs at SAE at tt, but the
+macro's sense inputs were not saved, so the two benches have not yet been
+compared at the same node. Not fixed: the cause of the fast discharge in
+the macro, and a wordline that falls earlier at the fast corners, are left
+open on ``signoff/pending`` (``power_budget``).

@@ -315,13 +315,14 @@ def plain_preset(row, column):
 STEP_NOTE = [
     "* The output step sets the checks' time grid. The internal step is",
     "* capped at 1 ns, well above it, because ngspice otherwise caps it at the",
-    "* output step. Against a reference run of part 0 at tt with gear and",
-    "* reltol=1e-5 (power 140.52 uW, t_q 1.28 ns, 3,072 s of CPU), trapezoidal",
-    "* integration with reltol=1e-4 gave the same bit errors, power within",
-    "* 0.26% and t_q within one output step, in 992 s; reltol=1e-3 missed the",
-    "* power by 1.3% (gear) and 2.2% (trapezoidal). The 100 ps cap that a",
-    "* metastable sense latch in write cycles once needed is no longer needed,",
-    "* now that the latch fires in reads only (0.95 V run with a 1 ns cap).",
+    "* output step. Against a reference run of part 0 at tt on the extracted",
+    "* slice with gear, reltol=1e-5 and a 100 ps cap (power 181.99 uW, t_q",
+    "* 1.36 ns, 3,230 s of CPU), trapezoidal integration with reltol=1e-4 gave",
+    "* the same bit errors, power within 0.17% and t_q within one output step,",
+    "* in about 1,100 s. On the slice's schematic, reltol=1e-3 missed the power",
+    "* by 1.3% (gear) and 2.2% (trapezoidal). The 100 ps cap that the 0.95 V",
+    "* runs once needed is no longer needed, now that the sense latch fires in",
+    "* reads only.",
 ]
 
 

@@ -3,119 +3,212 @@
 figmar is a 256-bit single-port 6T SRAM hard macro in IHP SG13G2, organised as 32 words of
 8 bits, for the local scratchpads of an inference accelerator. It is hand-written SPICE on
 sg13_lv MOS, runs from 1.08 to 1.32 V (1.2 V nominal) and 0 to 100 C at 100 MHz, and has a
-SCREEN pin that moves sense enable to an earlier tap of the delay chain for wafer sort.
+SCREEN pin that fires sense enable early, on a smaller bitline split, for wafer sort. The
+slice that holds one bit's columns and sense amplifier is drawn, and every bench that holds it
+runs on its extraction.
 
-## 1. Block diagram
+## 1. Design
+
+### 1.1 Block diagram
 
 The array has 16 rows and 16 columns. A[4:1] select the row through a static NAND decoder and
 A[0] selects one column of each pair through a 2:1 transmission-gate mux, so bit i lives in
-columns 2i and 2i+1. One slice serves one bit, and eight slices abut to the right of the
-wordline drivers.
+columns 2i and 2i+1. One bit holds a drawn slice and the schematic datain and dout, and eight
+bits abut to the right of the wordline drivers.
 
 ```
-            A[4:1]                 slice 7  ...  slice 0
-              |            +-------------------------------------+
- CLK CE WE  +-+----+  WL   |  column 2i       column 2i+1        |
- A D ------>|rowdec|------>|  16 bitcells     16 bitcells        |
-   |        |wldrv |       |  precharge, wdrv precharge, wdrv    |
-   v        +------+       |        \           /                |
- +-----+  +------+  WLEN   |         colmux (A0)                 |
- | dff |->| ctrl |-------->|         senseamp <---- SAE          |
- | x15 |  |      |  PREB   |         dout ------------> Q[i]     |
- +-----+  +--+---+  WSEL   |         datain <---------- D[i]     |
-             |  CLKD       +-------------------------------------+
-             v
-        +----------+  SAE
- SCREEN>| saechain |------> slices, ctrl
+            A[4:1]              bit 7  ...  bit 0
+              |          +------------------------------------------+
+ CLK CE WE  +-+----+ WL  | slice (drawn)                            |
+ A D ------>|rowdec|---->|   column 2i        column 2i+1           |
+   |        |wldrv |     |   16 bitcells      16 bitcells           |
+   v        +------+     |   precharge, wdrv  precharge, wdrv       |
+ +-----+  +------+ WLEN  |          \          /                    |
+ | dff |->| ctrl |------>|           colmux (A0)                    |
+ | x15 |  |      | PREB  |           senseamp <------ SAE           |
+ +-----+  +--+---+ WSEL  +-----------|------------------------------+
+             |   S, SB         SO, SOB|        ^ DW, DWB
+        RCLK |   QEN           +------v-+   +--+-----+
+             v      ---------->|  dout  |   | datain |
+        +----------+           +----|---+   +--^-----+
+ SCREEN>| saechain |--> SAE          v Q[i]     | D[i]
         +----------+
 ```
 
 The blocks are listed below with their netlists.
 
-| Block        | Netlist                     | Contents                                                   |
-|--------------|-----------------------------|------------------------------------------------------------|
-| bitcell      | netlist/bitcell.spice       | 6T cell, cell ratio 1.5 to 2, pull-up ratio near 0.5       |
-| precharge    | netlist/precharge.spice     | Two PMOS to VDDA and an equaliser, on PREB                 |
-| wdrv         | netlist/wdrv.spice          | NMOS pass gates from DW and DWB, on WSEL                    |
-| colmux       | netlist/colmux.spice        | 2:1 transmission gates                                      |
-| senseamp     | netlist/senseamp.spice      | Latch with an NMOS tail on SAE, own precharge on PREB       |
-| rowdec       | netlist/rowdec.spice        | Two 2-to-4 NAND predecoders, NAND3 per row with WLEN        |
-| wldrv        | netlist/wldrv.spice         | Wordline inverter                                          |
-| saechain     | netlist/saechain.spice      | Inverter chain from CLKD, normal and SCREEN taps            |
-| ctrl         | netlist/ctrl.spice          | Clock buffer, CLKD replica, PREB, WLEN, WSEL, mux and QEN   |
-| dff          | netlist/dff.spice           | Transmission-gate master-slave register                    |
-| datain       | netlist/datain.spice        | Write data drivers                                          |
-| dout         | netlist/dout.spice          | Output latch and Q driver                                   |
-| column_lumped| netlist/column_lumped.spice | One cell under evaluation and one 15-wide cell of opposite data |
+| Block         | Netlist                     | Contents                                                         |
+|---------------|-----------------------------|------------------------------------------------------------------|
+| bitcell       | netlist/bitcell.spice       | 6T cell, drawn, with the junctions of the drawn array            |
+| precharge     | netlist/precharge.spice     | Two PMOS to VDDA and an equaliser, on PREB                       |
+| wdrv          | netlist/wdrv.spice          | NMOS pass gates from DW and DWB, on WSEL                         |
+| colmux        | netlist/colmux.spice        | 2:1 transmission gates                                           |
+| senseamp      | netlist/senseamp.spice      | Latch on an NMOS tail, precharge through a header on SAE         |
+| rowdec        | netlist/rowdec.spice        | Two 2-to-4 NAND predecoders, NAND3 per row with WLEN             |
+| wldrv         | netlist/wldrv.spice         | Wordline inverter                                                |
+| saechain      | netlist/saechain.spice      | Two stages from RCLK, normal and SCREEN taps, SAE driver         |
+| ctrl          | netlist/ctrl.spice          | Clock buffer, CLKD replica, RCLK, PREB, WLEN, WSEL, mux and QEN  |
+| dff           | netlist/dff.spice           | Transmission-gate master-slave register                          |
+| datain        | netlist/datain.spice        | Write data drivers                                               |
+| dout          | netlist/dout.spice          | Output latch driven on both nodes, and the Q driver              |
+| column_lumped | netlist/column_lumped.spice | One cell under evaluation and one cell of 15 fingers, opposite data |
 
-The levels above (netlist/column.spice, netlist/slice.spice, netlist/figmar.spice) hold only
-instances and estimated wire loads. They are generated by tools/levels.py, and the whole-macro
-decks (benches/macro.sp, access.sp, leakage.sp) by tools/macro_deck.py. Both scripts are
-committed beside their output.
+The levels above hold only instances. The slice (netlist/slice.spice) holds 2 columns of 16
+cells, 2 precharge, 2 wdrv, the mux and the sense amplifier, and its drawn layout replaces any
+wire estimate. The bit (netlist/bit.spice) holds a slice, datain and dout with 1.2 fF of
+estimated wire on each net between them, and figmar (netlist/figmar.spice) holds 8 bits,
+rowdec, 16 wldrv, saechain, ctrl and 15 dff. The three levels are generated by tools/levels.py,
+and the whole-macro decks (benches/macro.sp, macro_screen.sp, access.sp, leakage.sp,
+power_up.sp) by tools/macro_deck.py. Both scripts are committed beside their output.
+
+### 1.2 Read and write
+
+CLKD rises once the slowest register and predecoder have settled, which a replica of their
+path sets at every corner, and PREB, WLEN and the write selects start from it. RCLK is CLKD in
+read cycles only (CE is registered), and it opens the mux, starts the two-stage sense chain and
+opens QEN. A write therefore never fires the sense amplifier, which would sit metastable on two
+equal nodes. The normal tap fires SAE 1.53 ns after CLK at ss, 0 C, when the split between
+the sense inputs less three of its own sigma is 8.9 offset sigma (split command, section 2),
+and the read wordline falls with SAE to limit bitline swing. Both taps are NAND gates on the last
+chain node. The normal gate is small and slow, and SCREEN selects a strong gate that fires
+earlier, so that the split at 1.2 V and 27 C stays below the normal split at 1.08 V over 0 C
+to 100 C for the nominal cell and the weakest of its Monte Carlo draws. A bit that passes the
+screen on the tester then keeps the normal tap's margin in the field.
+
+The sense amplifier's precharge passes a PMOS header on SAE, so it starts only after SAE has
+fallen and never fights the latched state. The output latch in dout is driven on both nodes
+in both directions while QEN is high, so Q rises and falls alike, and holds through cycles
+with CE low.
+
+The macro holds no feedback amplifier, bias or reference and no self-biased block, so no
+stability row applies. Its start-up is shown by the power_up bench, which ramps both supplies
+from zero volts with no preset state.
+
+### 1.3 Layout
+
+layout/slice.tcl draws the bitcell and the slice with the kit's Magic device generators, and
+`make layout` writes their GDS to build/gds (never committed). The bitcell is 4.00 um by
+1.36 um under ordinary logic rules, with access and pull-down on one diffusion strip and
+substrate ties along both sides in every cell. Rows are mirrored in pairs and share their
+ground, supply and bitline contacts. The slice is 8.36 um by 34.67 um. Below the array each
+column has its precharge, write drivers and mux on straight bitlines, and the sense
+amplifier's input pair is drawn as one common-centroid row (XNLB XNL XNL XNLB) with a dummy at
+each end. Wires that couple to the bitlines and sense nodes are routed symmetrically about
+each pair, because an unequal coupling from PREB once put a 23 to 30 mV offset between the
+bitlines (doc/failures.rst, 15). The figure below is made by `make plot`.
+
+![Slice layout](doc/slice_layout.png)
+
+### 1.4 Budgets
+
+The budgets of the plan are compared below with the figures of the sign-off run on the
+extracted slice.
+
+| Quantity                                         | Limit      | Plan budget | This design                   | From                                   |
+|--------------------------------------------------|------------|-------------|-------------------------------|----------------------------------------|
+| Read access, ss, 1.08 V, 0 C and 100 C           | 3.5 ns     | 2.2 ns      | 1.979 ns                      | access bench, extracted slice          |
+| Split ratio at the worst corner                  | at least 6 | 8 to 12     | 8.92 (ss, 0 C)                | split command                          |
+| SAE to Q, ss, 0 C                                |            | 0.4 ns      | 0.38 ns                       | split command, CLK to Q less CLK to SAE |
+| Screen guard, nominal and weakest cell           |            | at most 1   | 0.83 to 0.85                  | split command                          |
+| Array standby current, ff, 1.32 V, 100 C         | 1 uA       | 0.8 uA      | 0.638 uA                      | leakage bench, extracted slice         |
+| Power, tt, write and read alternating            | 300 uW     | 150 uW      | 182.3 uW                      | macro bench, extracted slice           |
+| One macro part, one core, eight runs at once     |            | 500 s       | 1,019 to 1,265 s of wall time | macro bench in CI                      |
+| Whole CI on eight cores                          | 30 min aim | 30 min      | 95 min 12 s                   | .ci/run in a fresh clone               |
+
+Three figures miss their budget. Of the 182.3 uW at tt, 146.8 uW is drawn from VDD by the
+periphery and 35.5 uW from VDDA by the array, whose read bitlines still swing almost to ground
+at tt (doc/failures.rst, 18). A macro part costs about twice its budget on the extracted slice,
+and so the whole CI runs at three times its aim. All three stand on signoff/pending. The plan's other budgets have moved as follows (design review N8). The screen
+is a stronger gate on the last chain node rather than an earlier node, CLK to wordline is
+1.30 ns at ss, 0 C against its 1.2 ns share, the mux passes about 0.6 of the bitline split, and
+QEN opens with the read clock rather than after SAE.
 
 ## 2. Results
 
-The table below holds one figure for each row of the specification and of the project, from
-the schematic with estimated wire loads. No block is drawn yet. Each figure is the worst over
-the row's corners and parameters in the whole sign-off run (`signoff run signoff/figmar.toml`,
-as CI runs it), which ended with every row met except those on signoff/pending.
+The table below holds one figure for each row of the specification and of the project. Each
+is the worst over the row's corners and parameters in the whole sign-off run
+(`signoff run signoff/figmar.toml` in the whole .ci/run of commit aed5ecc, in a fresh clone). "Extracted" means the slice and
+bitcell ran from their extracted layout (capacitance only) with the other blocks on their
+schematics, and "schematic" that no drawn block was in the bench. Rows not met and parts not
+built are listed in signoff/pending, which CI prints.
 
-| Row                 | Limit             | Worst figure                | Corners of the row                         | From                     |
-|---------------------|-------------------|-----------------------------|--------------------------------------------|--------------------------|
-| function_typical    | 0 bit errors      | 0                           | tt, parts 0 to 3                           | schematic, `signoff run` |
-| function            | 0 bit errors      | 0                           | tt, ss, ff, parts 0 to 3                   | schematic, `signoff run` |
-| low_voltage         | 0 bit errors      | 0 (stretch row)             | ss, 0.95 V, 0 C, parts 0 to 3              | schematic, `signoff run` |
-| function_screen     | 0 bit errors      | 0                           | ss, ff, part 0, SCREEN high                | schematic, `signoff run` |
-| access_time         | at most 3.5 ns    | 3.076 ns                    | ss, 0 C and 100 C                          | schematic, `signoff run` |
-| read_snm            | at least 60 mV    | 93.19 mV                    | ff, 1.08 V, mean - 3 sigma of 100 samples  | schematic, `signoff run` |
-| write_margin        | at least 120 mV   | 270.68 mV                   | ss, 0 C, mean - 3 sigma of 100 samples     | schematic, `signoff run` |
-| split_ratio         | at least 6        | 71.78                       | tt, ss, ff, 0 C and 100 C                  | schematic, `signoff run` |
-| lumped_vs_full      | at most 5 %       | 0.073 %                     | tt                                         | schematic, `signoff run` |
-| standby_leakage     | at most 1 uA      | 0.640 uA                    | ff                                         | schematic, `signoff run` |
-| power               | at most 300 uW    | 234.9 uW                    | tt, parts 0 to 3                           | schematic, `signoff run` |
-| hazard_wordline     | at most 0.1 V     | 11.6 mV                     | tt, ss, ff, parts 0 to 3                   | schematic, `signoff run` |
-| hazard_wsel         | at most 0.1 V     | 34.3 mV                     | tt, ss, ff, parts 0 to 3                   | schematic, `signoff run` |
-| model_access        | at most 10 %      | not built yet               |                                            | not built                |
-| bit_failure         | below 1e-6        | not built yet (stretch row) |                                            | not built                |
-| march               | pass              | not built yet               |                                            | not built                |
-| controller rows     | see the limits    | not built yet               |                                            | not built                |
+| Row                 | Limit            | Worst figure           | Corners of the row                         | From                                |
+|---------------------|------------------|------------------------|--------------------------------------------|-------------------------------------|
+| function_typical    | 0 bit errors     | 0                      | tt, parts 0 to 3                           | extracted, macro bench              |
+| function            | 0 bit errors     | 0                      | tt, ss, ff, parts 0 to 3                   | extracted, macro bench              |
+| low_voltage         | 0 bit errors     | 0 (stretch row)        | ss, 0.95 V, 0 C, parts 0 to 3              | extracted, macro bench              |
+| access_time         | at most 3.5 ns   | 1.979 ns               | ss, 0 C and 100 C                          | extracted, access bench             |
+| read_snm            | at least 60 mV   | 88.31 mV               | ff, 1.08 V, mean - 3 sigma of 100 samples  | extracted cell, rsnm bench          |
+| write_margin        | at least 120 mV  | 268.95 mV              | ss, 0 C, mean - 3 sigma of 100 samples     | extracted cell, wm bench            |
+| split_ratio         | at least 6       | 8.919                  | tt, ss, ff, 0 C and 100 C                  | lumped column, split command        |
+| lumped_vs_full      | at most 5 %      | 1.167 %                | tt                                         | extracted slice, column bench       |
+| standby_leakage     | at most 1 uA     | 0.638 uA               | ff                                         | extracted, leakage bench            |
+| power               | at most 300 uW   | 182.3 uW               | tt, parts 0 to 3                           | extracted, macro bench              |
+| model_access        | at most 10 %     | not built yet          |                                            | not built                           |
+| bit_failure         | below 1e-6       | not built yet (stretch row) |                                       | not built                           |
+| march               | pass             | not built yet          |                                            | not built                           |
+| controller rows     | see the limits   | not built yet          |                                            | not built                           |
+| function_screen     | 0 bit errors     | 0                      | ss, ff, part 0, SCREEN high                | extracted, macro_screen bench       |
+| power_up            | 0 bit errors     | 0                      | tt, ss, ff                                 | extracted, power_up bench           |
+| hazard_wordline     | at most 0.1 V    | 33.0 mV                | tt, ss, ff, parts 0 to 3                   | extracted, macro bench              |
+| hazard_wsel         | at most 0.1 V    | 45.4 mV                | tt, ss, ff, parts 0 to 3                   | extracted, macro bench              |
+| screen_guard        | at most 1        | 0.851                  | tt, ss, ff                                 | lumped column, split command        |
+| screen_margin       | at least 6       | 9.123                  | tt, ss, ff                                 | lumped column, split command        |
+| read_snm_q0         | at least 60 mV   | 84.37 mV               | ff, 1.08 V, 100 samples                    | extracted cell, rsnm bench          |
+| read_snm_q1         | at least 60 mV   | 92.35 mV               | ff, 1.08 V, 100 samples                    | extracted cell, rsnm bench          |
+| write_margin_q0     | at least 120 mV  | 269.5 mV               | ss, 0 C, 100 samples                       | extracted cell, wm bench            |
+| write_margin_q1     | at least 120 mV  | 280.8 mV               | ss, 0 C, 100 samples                       | extracted cell, wm bench            |
+| lumped_vs_full_hot  | at most 5 %      | 1.485 %                | ff                                         | extracted slice, column bench       |
+| lumped_leakage      | at most 5 %      | 22.7 %, missed         | ff and ss, 100 C                           | extracted slice, droop bench        |
 
-The same run gives the figures below for the split bench, from its command log at each corner.
-The screen tap leaves 60 to 69% of the normal split.
+The macro drew 182.2 to 182.3 uW at tt, 143.6 uW at ss, 236.1 uW at ff and 110.2 uW at
+0.95 V (ss, 0 C), with t_q of 1.38 ns, 2.16 ns, 1.02 ns and 3.2 ns from CLK. The peak supply
+current during the power-up ramp was 0.41 mA at ss, 0.81 mA at tt and 1.26 mA at ff, and the
+whole macro drew 2.41 uA in standby at ff, of which 0.64 uA was the array. All come from the
+same run.
 
-| Corner, temperature | Split at SAE | Screen split | Offset sigma | Split ratio | CLK to SAE | CLK to Q |
-|---------------------|--------------|--------------|--------------|-------------|------------|----------|
-| tt, 0 C             | 836 mV       | 578 mV       | 9.42 mV      | 88.7        | 1.34 ns    | 1.82 ns  |
-| tt, 100 C           | 891 mV       | 597 mV       | 9.44 mV      | 94.4        | 1.45 ns    | 1.99 ns  |
-| ss, 0 C             | 667 mV       | 402 mV       | 9.30 mV      | 71.8        | 2.07 ns    | 2.83 ns  |
-| ss, 100 C           | 702 mV       | 474 mV       | 9.25 mV      | 75.9        | 2.16 ns    | 2.97 ns  |
-| ff, 0 C             | 969 mV       | 650 mV       | 9.68 mV      | 100.1       | 0.95 ns    | 1.29 ns  |
-| ff, 100 C           | 1008 mV      | 683 mV       | 9.80 mV      | 102.9       | 1.06 ns    | 1.45 ns  |
+The split command gives the figures below at each corner of the same run (lumped column,
+extracted bitcell, read path on the schematic).
 
-The read access at tt is 1.89 ns at 0 C and 2.07 ns at 100 C (`signoff sim` of the access
-bench at tt, schematic). Sense enable fires when the bitline has split by 0.67 to 1.0 V, far more
-than the eight offset sigma that the chain is meant to wait for. The chain is left long in
-this first cut, which costs access time and bitline power, and is to be shortened once the
-corners are closed.
+| Corner, temperature | Split mean | Split sigma | Offset sigma | Split ratio | Screen guard | Screen margin | CLK to SAE | CLK to Q |
+|---------------------|------------|-------------|--------------|-------------|--------------|---------------|------------|----------|
+| tt, 0 C             | 156.7 mV   | 12.4 mV     | 9.79 mV      | 12.21       | 0.851        | 10.14         | 0.949 ns   | 1.178 ns |
+| tt, 100 C           | 162.8 mV   | 12.0 mV     | 9.82 mV      | 12.91       | 0.851        | 10.11         | 0.985 ns   | 1.219 ns |
+| ss, 0 C             | 126.2 mV   | 12.9 mV     | 9.81 mV      | 8.92        | 0.851        | 9.12          | 1.532 ns   | 1.909 ns |
+| ss, 100 C           | 132.1 mV   | 12.1 mV     | 9.60 mV      | 9.96        | 0.851        | 9.32          | 1.530 ns   | 1.902 ns |
+| ff, 0 C             | 183.6 mV   | 12.2 mV     | 10.01 mV     | 14.70       | 0.833        | 10.63         | 0.650 ns   | 0.802 ns |
+| ff, 100 C           | 190.5 mV   | 12.0 mV     | 10.10 mV     | 15.29       | 0.833        | 10.54         | 0.695 ns   | 0.856 ns |
 
-Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+The split ratio sits inside its 8 to 12 band at the worst corner (ss) and above it at ff,
+because the bitline speeds up more than the chain. The screen guard and the screen margin are
+taken at fixed points of their own, so the two temperatures of a corner give the same value.
+
+The drawn slice alone meets its own row in `signoff run signoff/slice.toml`: DRC clean on the
+kit's deck, LVS match for the slice and the bitcell, and a split of 100 mV between the sense
+inputs at most 0.150 ns after the wordline's midpoint (at ss, 0.063 ns at ff, against 0.4 ns,
+with kit buffers driving the extracted slice) in the same CI run.
+
+The crossings of the supply and temperature ranges, with the skew corners sf and fs, are run
+outside CI by `make crossings`. Their figures, failures included, are in doc/crossings.rst.
 
 ## 3. Use
 
 The project needs the `signoff` command of this machine, ngspice 45 with KLU, Python 3 with
-numpy, make and the IHP SG13G2 kit under $PDK_ROOT. Only a `signoff run` that ends in
-SIGNOFF PASS is signed off. A `signoff sim` run is a design aid and is not a sign-off.
+numpy, Magic with the kit's tech files, make and the IHP SG13G2 kit under $PDK_ROOT. KLayout
+is needed only for the layout figure. Only a `signoff run` that ends in SIGNOFF PASS is signed
+off. A `signoff sim` run is a design aid and is not a sign-off.
 
-The main job simulates the whole macro at typical, all four parts, and prints its figures.
-`signoff sim` moves every row to the corner it is given, so the four 0.95 V parts run at tt
-as well:
+The targets are listed below.
 
-```
-make macro
-```
+| Target          | Action                                                                   |
+|-----------------|--------------------------------------------------------------------------|
+| make macro      | Whole macro at tt, all four parts, with its figures                      |
+| make layout     | GDS of the bitcell and the slice in build/gds                            |
+| make plot       | doc/slice_layout.png from the slice's GDS                                |
+| make crossings  | Block benches at the range crossings and skew corners, outside CI        |
+| make check      | Generated netlists, pytest, `signoff run` on each configuration, pending |
 
-The tests, which .ci/run calls after installing what it needs, build the generated netlists,
-run pytest and `signoff run` on each configuration in signoff/, and print signoff/pending:
+The tests, which .ci/run calls after installing what it needs, are run by:
 
 ```
 make check
@@ -123,17 +216,33 @@ make check
 
 ## 4. Simulation cost
 
-The whole-macro benches are the longest runs. One part of the macro bench (45 cycles of 10 ns,
-2,701 MOS devices) took 985 to 1,082 s of CPU time on one core, at tt, ss and ff and at
-0.95 V (sim macro, seven runs at once on eight cores). The macro benches therefore carry
-minutes = 45. The full sign-off runs 18 of them: four parts at each of the three corners and at
-0.95 V, and the SCREEN deck at ss and ff.
+The decks' simulator settings were each chosen against one tighter reference run of the same
+deck, and each deck says which. The table below gathers them.
 
-The whole of .ci/run took 49 min 25 s of wall time and 328 min of user CPU time on eight cores,
-in a clean clone with an empty HOME. An earlier run, before the stretch row bit_failure left
-signoff/pending, took 51 min and 348 min; both gave the figures of section 2. The 16 macro runs
-fill two waves of about 18 min, and the two SCREEN runs a third. That is above the 30 min that
-CI aims at, so ci_time stands on signoff/pending.
+| Deck                 | Settings                                   | Reference run                                 | Difference from the reference                        |
+|----------------------|--------------------------------------------|-----------------------------------------------|------------------------------------------------------|
+| macro, macro_screen, access, leakage | trapezoidal, reltol=1e-4, 1 ns step cap | gear, reltol=1e-5, 100 ps cap, part 0 at tt, extracted slice (3,230 s of CPU) | same bit errors, power 0.17% higher, t_q one 20 ps output step later |
+| power_up             | trapezoidal, reltol=1e-4, 100 ps step cap  | reltol=1e-5, 20 ps cap, tt                    | same bit errors, ramp peak 1.7% higher, a third of the CPU time |
+| split_read           | trapezoidal, reltol=1e-4, 5 ps step        | gear, reltol=1e-5, 1 ps step, ss, 100 C       | split 0.07 mV, SAE 0.3 ps, a fifth of the CPU time   |
+| split_offset         | gear, reltol=1e-4, 2 ps step               | gear, reltol=1e-5, 0.5 ps step, 16 draws at ss | flip points within 0.07 mV, offset sigma 0.06%       |
+| column               | gear, reltol=1e-5, 20 ps step cap          | 2 ps cap at tt, ff and ss                     | splits within 0.9 mV, SAE within 3 ps                |
+| droop                | gear, reltol=1e-5, 50 ps step cap          | 5 ps cap                                      | droops within 0.1%                                   |
+| slice_read           | gear, reltol=1e-4, 5 ps step cap           | reltol=1e-5, 1 ps cap, ff                     | t_split_ns 0.1 ps, a third of the run time           |
+| rsnm                 | DC sweep in steps of VDD/1000, reltol=1e-4 | steps of VDD/10000, reltol=1e-6, 10 draws     | margins within 0.01 mV                               |
+| wm                   | gear, reltol=1e-4, 100 ps step cap         | reltol=1e-5, 10 ps cap, 10 draws              | flip points within 0.14 mV                           |
 
-The decks use trapezoidal integration with KLU and a 100 ps cap on the internal step. The
-reasons are in doc/failures.rst.
+The first reference for the macro decks held the slice's schematic, without wire, and was run
+again on the extracted slice (doc/failures.rst, 17). The 100 ps step cap that once kept a 0.95 V macro run from stopping on a too-small time step
+(doc/failures.rst, 6) is no longer needed since the sense latch fires in reads only. Every
+macro deck, the 0.95 V parts included, runs to its end with a 1 ns cap.
+
+The whole-macro runs are the longest. One part of the macro bench (45 cycles of 10 ns, the
+extracted slice in each of the eight bits) took 1,019 to 1,265 s of wall time in CI, eight runs
+at once on eight cores, at tt, ss, ff and 0.95 V alike. The SCREEN runs took 1,131 s and
+1,265 s, a power_up run 327 to 364 s, an access run 178 s and the leakage run 36 s. The split
+command at one corner and temperature runs 30 read-path draws and 50 offset draws.
+
+The whole of .ci/run took 95 min 12 s of wall time on eight cores (5,712 s, printed by the
+script), in a fresh clone with CI=true and an empty HOME. Of that, the models sign-off's spec
+check took 4,236 s and its planted fault 1,448 s. That is above the 30 min that CI aims at, so
+ci_time stands on signoff/pending.
