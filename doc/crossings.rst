@@ -23,8 +23,8 @@ The figures below come from one run of ``make crossings`` on eight cores
 ``build/crossings/main`` and ``build/crossings/seed2``. Every bench that
 holds the bitcell or the slice ran on its Magic extraction (capacitance only)
 and the rest on the schematic. The command's own tables label every value
-"schematic", because ``signoff sim`` is not a sign-off, but its netlist of
-the slice in the same run folder is the extracted one.
+"schematic", but the netlist of the slice in the same run folder is the
+extracted one (its first line reads "slice, extracted by Magic").
 
 2. Findings
 ===========
