@@ -63,16 +63,16 @@ power_up.sp) by tools/macro_deck.py. Both scripts are committed beside their out
 
 ### 1.2 Read and write
 
-CLKD rises once the slowest register and predecoder have settled, which a replica of their
-path sets at every corner, and PREB, WLEN and the write selects start from it. RCLK is CLKD in
-read cycles only (CE is registered), and it opens the mux, starts the two-stage sense chain and
+CLKD rises once the slowest register and predecoder have settled, which a replica of their path
+sets at every corner, and PREB, WLEN and the write selects start from it. RCLK is CLKD in read
+cycles only (CE is registered), and it opens the mux, starts the two-stage sense chain and
 opens QEN. A write therefore never fires the sense amplifier, which would sit metastable on two
-equal nodes. The normal tap fires SAE 1.53 ns after CLK at ss, 0 C, when the split between
-the sense inputs less three of its own sigma is 8.9 offset sigma (split command, section 2),
-and the read wordline falls with SAE to limit bitline swing. Both taps are NAND gates on the last
+equal nodes. The normal tap fires SAE 1.53 ns after CLK at ss, 0 C, when the split between the
+sense inputs less three of its own sigma is 8.9 offset sigma (split command, section 2), and
+the read wordline falls with SAE to limit bitline swing. Both taps are NAND gates on the last
 chain node. The normal gate is small and slow, and SCREEN selects a strong gate that fires
-earlier, so that the split at 1.2 V and 27 C stays below the normal split at 1.08 V over 0 C
-to 100 C for the nominal cell and the weakest of its Monte Carlo draws. A bit that passes the
+earlier, so that the split at 1.2 V and 27 C stays below the normal split at 1.08 V over 0 C to
+100 C for the nominal cell and the weakest of its Monte Carlo draws. A bit that passes the
 screen on the tester then keeps the normal tap's margin in the field.
 
 The sense amplifier's precharge passes a PMOS header on SAE, so it starts only after SAE has
@@ -118,19 +118,20 @@ extracted slice.
 Three figures miss their budget. Of the 182.3 uW at tt, 146.8 uW is drawn from VDD by the
 periphery and 35.5 uW from VDDA by the array, whose read bitlines still swing almost to ground
 at tt (doc/failures.rst, 18). A macro part costs about twice its budget on the extracted slice,
-and so the whole CI runs at three times its aim. All three stand on signoff/pending. The plan's other budgets have moved as follows (design review N8). The screen
-is a stronger gate on the last chain node rather than an earlier node, CLK to wordline is
-1.30 ns at ss, 0 C against its 1.2 ns share, the mux passes about 0.6 of the bitline split, and
-QEN opens with the read clock rather than after SAE.
+and so the whole CI runs at three times its aim. All three stand on signoff/pending. The plan's
+other budgets have moved as follows (design review N8). The screen is a stronger gate on the
+last chain node rather than an earlier node, CLK to wordline is 1.30 ns at ss, 0 C against its
+1.2 ns share, the mux passes about 0.6 of the bitline split, and QEN opens with the read clock
+rather than after SAE.
 
 ## 2. Results
 
-The table below holds one figure for each row of the specification and of the project. Each
-is the worst over the row's corners and parameters in the whole sign-off run
-(`signoff run signoff/figmar.toml` in the whole .ci/run of commit aed5ecc, in a fresh clone). "Extracted" means the slice and
-bitcell ran from their extracted layout (capacitance only) with the other blocks on their
-schematics, and "schematic" that no drawn block was in the bench. Rows not met and parts not
-built are listed in signoff/pending, which CI prints.
+The table below holds one figure for each row of the specification and of the project. Each is
+the worst over the row's corners and parameters in the whole sign-off run (`signoff run
+signoff/figmar.toml` in the whole .ci/run of commit aed5ecc, in a fresh clone). "Extracted"
+means the slice and bitcell ran from their extracted layout (capacitance only) with the other
+blocks on their schematics, and "schematic" that no drawn block was in the bench. Rows not met
+and parts not built are listed in signoff/pending, which CI prints.
 
 | Row                 | Limit            | Worst figure           | Corners of the row                         | From                                |
 |---------------------|------------------|------------------------|--------------------------------------------|-------------------------------------|
@@ -232,9 +233,10 @@ deck, and each deck says which. The table below gathers them.
 | wm                   | gear, reltol=1e-4, 100 ps step cap         | reltol=1e-5, 10 ps cap, 10 draws              | flip points within 0.14 mV                           |
 
 The first reference for the macro decks held the slice's schematic, without wire, and was run
-again on the extracted slice (doc/failures.rst, 17). The 100 ps step cap that once kept a 0.95 V macro run from stopping on a too-small time step
-(doc/failures.rst, 6) is no longer needed since the sense latch fires in reads only. Every
-macro deck, the 0.95 V parts included, runs to its end with a 1 ns cap.
+again on the extracted slice (doc/failures.rst, 17). The 100 ps step cap that once kept a 0.95
+V macro run from stopping on a too-small time step (doc/failures.rst, 6) is no longer needed
+since the sense latch fires in reads only. Every macro deck, the 0.95 V parts included, runs to
+its end with a 1 ns cap.
 
 The whole-macro runs are the longest. One part of the macro bench (45 cycles of 10 ns, the
 extracted slice in each of the eight bits) took 1,019 to 1,265 s of wall time in CI, eight runs
