@@ -80,7 +80,8 @@ crossings: netlists layout
 	    --at vdd=1.08,1.32 --at temp=0,100 --seed 2 --out build/crossings/seed2 \
 	    > build/crossings/seed2.log 2>&1 || status=1; \
 	cat build/crossings/seed2.log; \
-	$(PYTHON) tools/crossings_table.py build/crossings > doc/crossings_tables.rst || status=1; \
+	if $(PYTHON) tools/crossings_table.py build/crossings > build/crossings/tables.rst; \
+	then cp build/crossings/tables.rst doc/crossings_tables.rst; else status=1; fi; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
