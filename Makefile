@@ -8,7 +8,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GENERATED := netlist/slice.spice netlist/bit.spice netlist/figmar.spice \
              benches/macro.sp benches/macro_screen.sp benches/access.sp \
-             benches/leakage.sp benches/power_up.sp
+             benches/leakage.sp benches/power_up.sp benches/march.sp \
+             benches/pin_timing.sp
+
+IVERILOG ?= iverilog
+COSIM    := build/cosim/march.vvp
 
 .PHONY: all netlists macro test signoff check pending clean crossings
 
@@ -18,14 +22,20 @@ all: netlists
 # Generated netlists and decks
 # ----------------------------------------------------------------------------
 
-netlists: $(GENERATED)
+netlists: $(GENERATED) $(COSIM)
 
 netlist/slice.spice netlist/bit.spice netlist/figmar.spice &: tools/levels.py
 	$(PYTHON) tools/levels.py
 
 benches/macro.sp benches/macro_screen.sp benches/access.sp benches/leakage.sp \
-benches/power_up.sp &: tools/macro_deck.py
+benches/power_up.sp benches/march.sp benches/pin_timing.sp &: tools/macro_deck.py
 	$(PYTHON) tools/macro_deck.py
+
+# The march deck runs the controller in Icarus through d_cosim, from this
+# compiled image, which is never committed.
+$(COSIM): rtl/march_cosim.sv rtl/march_c.sv
+	mkdir -p build/cosim
+	$(IVERILOG) -g2012 -o $@ rtl/march_cosim.sv rtl/march_c.sv
 
 # ----------------------------------------------------------------------------
 # Drawn slice and bitcell
@@ -83,6 +93,53 @@ crossings: netlists layout
 	if $(PYTHON) tools/crossings_table.py build/crossings > build/crossings/tables.rst; \
 	then cp build/crossings/tables.rst doc/crossings_tables.rst; else status=1; fi; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Model against transistors over supply, outside CI
+# ----------------------------------------------------------------------------
+# The model bench at tt prints its access and failure curves from 0.9 to
+# 1.32 V, and the access deck runs the whole macro at a few of those
+# supplies. model/curves.py joins both into build/model_curves/curves.csv.
+
+MODEL_SUPPLIES := 0.9,1.08,1.2,1.32
+MODEL_CORES    ?= 2
+
+.PHONY: model_curves
+
+model_curves: netlists layout
+	@mkdir -p build/model_curves
+	@status=0; \
+	$(SIGNOFF) sim signoff/figmar.toml model -j $(MODEL_CORES) --corner tt --out build/model_curves/model \
+	    > build/model_curves/model.log 2>&1 || status=1; \
+	cat build/model_curves/model.log; \
+	$(SIGNOFF) sim signoff/figmar.toml access -j $(MODEL_CORES) --corner tt --at vdd=$(MODEL_SUPPLIES) --at temp=27 \
+	    --out build/model_curves/access > build/model_curves/access.log 2>&1 || status=1; \
+	cat build/model_curves/access.log; \
+	$(PYTHON) -m model.curves build/model_curves > build/model_curves/curves.csv || status=1; \
+	cat build/model_curves/curves.csv; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ----------------------------------------------------------------------------
+# The butterfly and the split come from runs of their own in build/datasheet,
+# the supply curves from make model_curves. matplotlib is installed in a
+# venv of its own, because nothing else needs it.
+
+PLOT_PYTHON := build/plot_venv/bin/python
+
+.PHONY: curves
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv --system-site-packages build/plot_venv
+	$(PLOT_PYTHON) -m pip install -q matplotlib
+
+curves: netlists layout $(PLOT_PYTHON)
+	$(SIGNOFF) sim signoff/figmar.toml rsnm --corner ff --at vdd=1.08 --samples 0 \
+	    --out build/datasheet/rsnm
+	$(SIGNOFF) sim signoff/figmar.toml split --corner ss --at temp=0 \
+	    --out build/datasheet/split
+	$(PLOT_PYTHON) tools/plots.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

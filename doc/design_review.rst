@@ -429,3 +429,137 @@ their own yet.
      - the technique's own error
      - Open, with ``lumped_leakage`` (doc/failures.rst, 16).
      - doc/crossings.rst; ``lumped_leakage`` on the pending list.
+
+6. Review of the model, controller and pin-timing plan
+======================================================
+
+The plan of the last step (register hold, pin-timing bench, model,
+march C- controller, d_cosim run, shared deck body) was reviewed against
+the specification and the plan alone. Design review R8, S2 and D12 of the
+first review belong to this step and are closed by the rows named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D12
+     - An address bit that changed 57 to 81 ps after CLK at ff (up to
+       206 ps at ss) was taken as the new value, because the master closes
+       three inverters after the CLK pin while D passed one.
+     - breaks function with a same-edge controller
+     - A slow middle stage in the register's input path (doc/failures.rst,
+       19).
+     - ``pin_hold`` and ``pin_setup`` at ss and ff (pin_timing bench).
+   * - S2
+     - No bench moved an input near the CLK edge, so the datasheet had no
+       setup or hold at the pins.
+     - missing datasheet figure
+     - The pin_timing deck sweeps every input across the CLK rise on the
+       whole macro with the extracted slice.
+     - ``pin_hold``, ``pin_setup``; doc/datasheet.rst section 5.
+   * - R8
+     - A one-lobe, one-side failure model with no split spread gives 4e-9
+       for a cell whose true read-upset probability is about 1.2e-6.
+     - false datasheet claim (stretch row)
+     - The model sums both lobes, both write sides and both sense
+       polarities, with the split's own spread.
+     - tests/test_model.py; ``bit_failure`` prints ``bfp_1v08``.
+   * - P1
+     - The first hold fix kept about -0.07 ns at ff against the plan's
+       budget of 0 ns with 0.15 ns kept for the driver's skew, and the
+       planned row (at most 0 ns) would have passed it.
+     - budget missed
+     - Longer devices in the slow stage give about -0.17 ns at ff and a
+       setup of 0.24 to 0.29 ns at ss in the register-level run. The row
+       is set at -0.15 ns. The stage is long-channel while the clock path
+       is not, so the margin can move at the skew crossings, which were
+       not run for the registers.
+     - ``pin_hold`` (max -0.15 ns), ``pin_setup`` (max 0.3 ns).
+   * - P2
+     - Sampling the register 4 ns after the edge accepts an output that
+       settles after CLKD, when the decoder has already opened on the old
+       address, and misses a glitch that ends on the old value.
+     - false datasheet claim
+     - A new value counts only if the register output moves once and
+       before CLKD rises, an old value only if it moves at most once, also
+       before CLKD.
+     - tests/test_pin_timing.py (late and glitch cases).
+   * - P3
+     - With every input toggling each cycle, one pin sees each edge only
+       at every other offset (50 ps), and a sweep from -0.3 ns cannot
+       measure a setup beyond 0.3 ns.
+     - weak check
+     - Half of the inputs rise and half fall at every offset, and the
+       events of one edge are pooled over the inputs (25 ps). The sweep
+       runs from -0.45 to +0.15 ns at the sources, every figure is rounded
+       to the failing side, and a boundary that the sweep does not bracket
+       fails the run.
+     - tests/test_pin_timing.py.
+   * - P4
+     - With every input toggling, the sweep cycles read at most one word,
+       so Q never changes and no Q timing can be taken.
+     - missing figure
+     - Four reads of words 1 and 0 (FF and 00) run ahead of the sweep, and
+       Q timing is taken from them only.
+     - pin_timing bench (``q_min_ns``, ``q_max_ns``); a still Q fails.
+   * - P5
+     - Model access is CLK to SAE plus the sense and output delay, both
+       from the netlists that the access deck also runs, so a slip in one
+       of them moves both sides alike.
+     - fault cannot be caught
+     - The model takes its sense delay, bitline capacitance and mux lag
+       from block runs on the schematic sense amplifier, while the access
+       deck runs the drawn slice. fault_model is a slip in the schematic's
+       input pair (l=1.5 um for 0.15 um), which the slice's LVS would also
+       flag.
+     - ``fault_model`` against ``model_access`` (14.2 %, 14.5 % and 18.3 %
+       at tt, ss and ff in model bench runs outside CI).
+   * - P6
+     - The model's statistics come from each corner's own supply, so
+       bfp_1v08 at ff and tt is not taken at 1.08 V.
+     - false datasheet claim (stretch row)
+     - The model moves the means along a slope from runs at 0.9 V and
+       1.32 V and holds the sigmas. Both are assumptions, stated in the
+       datasheet. Drawing the samples at 1.08 V was not done.
+     - Open. ``bit_failure`` is a stretch row.
+   * - P7
+     - The sense tail counted once misses the opposite read by a factor
+       of 2, and 20 to 30 draws give a sigma good to 13 to 16 %.
+     - false datasheet claim (stretch row)
+     - Both sense polarities are summed. The model's own draws are fewer
+       than the rows' and no confidence bound is printed.
+     - tests/test_model.py for the polarities; the bound is open.
+   * - P8
+     - With XSPICE defaults (1 V bridge levels, 1 ns delays) the controller
+       never sees a clock and a run that stops early can print a pass.
+     - false pass
+     - Bridge levels at half supply, 10 ps delays, 100 ps edges; the deck
+       passes only a run that reached its end with done, no fail and
+       the expected inputs at the pins.
+     - march bench at tt, ss and ff.
+   * - P9
+     - The d_cosim run covers rows 0 and 1 only, never reads a column just
+       written, and keeps A4 to A2 and SCREEN at 0.
+     - weak check
+     - Not changed. The full array and both backgrounds are covered by
+       ctrl_bench on the behavioural model, and the macro bench covers the
+       rest of the array on transistors. The datasheet lists the limits.
+     - ``controller_bench``, ``function``.
+   * - P10
+     - The flow's output delays refer to the ideal port clock while the
+       controller's launch carries the clock tree's latency, so skew to
+       the macro's own CLK is not timed.
+     - weak check
+     - Open. The macro's CLK is not brought out as a generated clock.
+     - ``controller_hold`` (against the port clock only).
+   * - P11
+     - This step adds three march runs, two pin-timing runs, three model
+       runs and a model fault at three corners, about 200 CPU-minutes.
+     - costs time
+     - Open, with ``ci_time``.
+     - .ci/run wall time.

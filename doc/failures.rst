@@ -245,3 +245,107 @@ macro's sense inputs were not saved, so the two benches have not yet been
 compared at the same node. Not fixed: the cause of the fast discharge in
 the macro, and a wordline that falls earlier at the fast corners, are left
 open on ``signoff/pending`` (``power_budget``).
+
+19. Register hold time at the pins above zero
+=============================================
+
+A register-level run (the 15 input registers, ctrl and rowdec, inputs
+driven by kit buffers and moved across the CLK rise in 25 ps steps) showed
+an input taken as the new value when it changed up to 57 to 81 ps after
+the CLK pin at ff, 1.32 V, 100 C, and up to about 206 ps after at ss,
+1.08 V, 0 C. The master closes three inverters after the CLK pin (ctrl's
+ck1 and CLKI, then the register's own ckb), while D reached it through one
+inverter, so a controller that launches on the same edge could be caught
+by its own new address. The input path now runs through three inverters,
+the middle one long (n 0.15/2.0 um, p 0.15/0.38 um), sized by repeating the
+register-level run for each trial at ff and ss (reltol=1e-4). Trials with a
+shorter n (1.5 um) kept only 0.09 to 0.14 ns of hold margin on the falling
+edge at ff, and a longer p (0.45 um) pushed the setup at ss to 0.28 to
+0.33 ns on the rising edge. With the final sizes the same run gave the new
+value only for changes at least 0.17 to 0.22 ns ahead of CLK at ff (hold
+about -0.17 ns at the pins) and a setup of 0.24 to 0.29 ns at ss. The
+whole-macro pin-timing bench measures the figures that the datasheet
+gives.
+
+20. Same-edge controller caught by the register hold at ss
+==========================================================
+
+The march deck at ss, with the registers as they were before entry 19,
+gave 56 register errors and 80 bit errors. The controller launches on the
+CLK rise that the macro samples, so WE reached its pin 177 to 187 ps after
+CLK and the register's input node 213 to 227 ps after it, while the master
+closed only at 275 to 300 ps (ckb) and 341 to 362 ps (ckp). The registers
+took the next cycle's values. With the input path of entry 19 the deck
+passed at tt and ss.
+
+21. XSPICE lowers the transient tolerance
+=========================================
+
+The first march runs cost 1.8 times the CPU of a macro run of the same
+length. Any XSPICE device drops ngspice's trtol from 7 to 1 for the whole
+circuit. The march deck sets ``xtrtol=7`` before the run, and a reference
+run (gear, reltol=1e-5, 100 ps cap, trtol=1) gave the same pass, bit
+errors, pin errors and a launch delay within 5 ps at tt.
+
+22. d_cosim bit order and silent failures
+=========================================
+
+A four-bit smoke test showed that d_cosim takes a vector's bits from the
+top bit down (the first node is ``in[N-1]``), so the cosimulated wrapper's
+concatenations follow the deck's node order. A missing .vvp or a library
+that does not load only prints a warning, and ngspice exits with 0. The
+sign-off command refuses a missing .vvp, and a library that does not load
+leaves done low, so the deck prints 0. ``linearize`` pads a run that
+stopped early out to its stop time, so the deck takes the last simulated
+time before it linearizes and passes no run that stopped early.
+
+23. Model package hidden by its bench
+=====================================
+
+Running benches/model.py as a script put benches/ first on the module
+path, so ``import model`` found the bench itself. The bench removes its own
+folder from the path and loads split.py from its file. The model's
+threshold search also assumed the sign of the device law near the lowest
+supply, and now bisects on a sign change in either direction.
+
+24. Model split at the latch
+============================
+
+The first split equation (read current times the time from wordline to
+SAE over the bitline capacitance) gave 293 mV where the read path showed
+160 mV at the latch, because the sense nodes lag the bitline through the
+mux. The model takes the mux time constant from an AC point at 1 GHz
+(43 ps at tt) and subtracts it, which gives 211 mV. The rest of the gap is
+left, because access follows the split only through a log term.
+
+25. Controller sources and Icarus 13
+====================================
+
+``checker`` is a keyword of SystemVerilog from the 2009 standard on, so
+Icarus stopped at the controller's port list under ``-g2012``. The
+controller and its wrapper are compiled inside ``begin_keywords
+"1800-2005"``. Locals named ``before``, ``within`` and ``edge`` in the bench
+were renamed for the same reason. Icarus 13 also rejects assignment to an
+array slice and ``automatic`` declarations inside procedural blocks, and
+only warns ("sorry") on constant bit-selects in always_comb, so the bench
+script fails on any "sorry" from the compile. A reset asserted at time 0
+could come before the registers waited on the edge, so the reset test
+drops rst_n at 1 ns.
+
+26. No per-corner slack in the stock flow's reports
+===================================================
+
+The stock flow's report gives only the worst setup over all corners, and
+OpenROAD 26Q2 has no ``worst_slack_corner``. The flow's final report hook
+calls ``sta::worst_slack -corner NAME -max`` and ``-min`` for each corner
+and writes them to a report of its own, which flow/flow.py reads.
+
+27. March run at ff stops at 70 ns
+==================================
+
+With the input path of entry 19, the march deck at ff stopped at 70 ns
+(a CLK rise) on "timestep too small" with the macro decks' 1 ns step cap,
+while tt and ss ran through. The same run from the same folder went past
+70 ns with gear integration, with trtol=1 and with a 100 ps step cap, of
+which the cap ran fastest. The march deck now caps the step at 100 ps,
+the cap of its reference run. The cause of the stop was not found.

@@ -10,9 +10,15 @@ XPCKB ckb CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ p/n 1.7 for equal edges
 XNCKP ckp ckb VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ drives four gates
 XPCKP ckp ckb VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ p/n 1.7 for equal edges
 
-* input buffer
-XNDB db D VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ small load on the pin net
-XPDB db D VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ p/n 1.7
+* input path
+* The master closes three inverters after the CLK pin, so the input path
+* carries a slow stage that keeps the hold time at the pins below zero.
+XNDB1 d1 D VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ small load on the pin net
+XPDB1 d1 D VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ p/n 1.7
+XNDB2 d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=2.00u $ hold delay, long n for the falling D
+XPDB2 d2 d1 VDD VDD sg13_lv_pmos w=0.15u l=0.38u $ hold delay
+XNDB db d2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u $ drives the master switch
+XPDB db d2 VDD VDD sg13_lv_pmos w=0.50u l=0.13u $ p/n 1.7
 
 * master, transparent while CLK low
 XNTM db ckb m VSS sg13_lv_nmos w=0.30u l=0.13u $ transmission gate, n half

@@ -2,37 +2,41 @@
 # ----------------------------------------------------------------------------
 # macro_deck.py    types out the whole-macro benches
 # ----------------------------------------------------------------------------
-"""Writes benches/macro.sp, macro_screen.sp, access.sp, leakage.sp and power_up.sp.
-
-Every deck holds the whole macro, fed through kit buffers. The stimulus of
-the macro bench is the same in each part except for A4 and A3, which hold
-the part number, so one deck serves all four parts through the parameter
-part. The cell presets and the wordline checks follow part through
-expressions and through one branch of the control script per part. The
-power-up deck presets nothing and starts from zero volts.
-"""
+"""Writes benches/macro.sp, macro_screen.sp, access.sp, leakage.sp,
+power_up.sp and march.sp from one body and one stimulus generator."""
 
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-ROWS = 16
-BITS = 8
-PARTS = 4
+ROOT           = Path(__file__).resolve().parent.parent
+ROWS           = 16
+BITS           = 8
+COLUMNS        = 2 * BITS
+PARTS          = 4
 WORDS_PER_PART = 8
 
-PERIOD_NS = 10.0
-FIRST_EDGE_NS = 10.0
-STEP_PS = 20
-MAX_STEP_PS = 1000
+PERIOD_NS            = 10.0
+FIRST_EDGE_NS        = 10.0
+STEP_PS              = 20
+MAX_STEP_PS          = 1000
 POWER_UP_MAX_STEP_PS = 100
-EDGE_PS = 100
-SAMPLE_BEFORE_NS = 0.1
-HAZARD_WINDOW_NS = 1.0
-RAMP_NS = 100.0
+EDGE_PS              = 100
+SAMPLE_BEFORE_NS     = 0.1
+REGISTER_AFTER_NS    = 2.0
+RAMP_NS              = 100.0
 
 INPUTS = ["CE", "WE", "A4", "A3", "A2", "A1", "A0"] + \
          [f"D{bit}" for bit in reversed(range(BITS))]
 REGISTERS = [pin.lower() for pin in INPUTS]
+KINDS = {"idle": 0, "write": 1, "read": 2}
+
+# march C- controller through d_cosim
+MARCH_LAST       = 3
+COSIM_VVP        = "$ROOT/build/cosim/march.vvp"
+COSIM_DELAY_PS   = 10
+BRIDGE_DELAY_PS  = 10
+RESET_RELEASE_NS = 2.0
+START_NS         = 5.0
+STATUS = ["done", "fail"] + [f"fail_a{bit}" for bit in reversed(range(5))]
 
 
 # ----------------------------------------------------------------------------
@@ -63,7 +67,7 @@ def cell_node(row, column, side="q"):
 
 
 # ----------------------------------------------------------------------------
-# Cycles
+# Sequences
 # ----------------------------------------------------------------------------
 
 class Cycle:
@@ -150,6 +154,38 @@ def power_up_cycles():
     return cycles
 
 
+MARCH_ELEMENTS = [
+    ("up w0",    1, [("write", 0)]),
+    ("up r0 w1", 1, [("read", 0), ("write", 1)]),
+    ("up r1 w0", 1, [("read", 1), ("write", 0)]),
+    ("dn r0 w1", 0, [("read", 0), ("write", 1)]),
+    ("dn r1 w0", 0, [("read", 1), ("write", 0)]),
+    ("up r0",    1, [("read", 0)]),
+]
+
+
+def march_cycles(last=MARCH_LAST):
+    """March C- on words 0 to last over the checkerboard, as the macro
+    registers it. The controller is reset and started before the first CLK
+    rise, launches the first operation at the second rise, and compares the
+    last Q and raises done at the rise after the last read."""
+    cycles = [Cycle("idle", label="start"), Cycle("idle", label="launch")]
+    q_now = None
+    for name, ascending, operations in MARCH_ELEMENTS:
+        words = range(last + 1) if ascending else reversed(range(last + 1))
+        for word in words:
+            for kind, value in operations:
+                data = pattern_word(word) ^ (0xFF if value else 0x00)
+                if kind == "write":
+                    cycles.append(Cycle("write", word, data, label=name))
+                    continue
+                keeps = 0 if q_now is None else ~(q_now ^ data) & 0xFF
+                cycles.append(Cycle("read", word, expect=data, keeps=keeps, label=name))
+                q_now = data
+    cycles.append(Cycle("idle", label="done"))
+    return cycles
+
+
 def check_sequence(cycles, words, q_start):
     """Raises unless every read expects its word's contents and changes Q as
     its cycle states. The first read after power-up has no Q to compare."""
@@ -177,9 +213,33 @@ def edge_ns(index):
     return FIRST_EDGE_NS + PERIOD_NS * index
 
 
+def index_of(time_ns):
+    return int(round(time_ns * 1000 / STEP_PS))
+
+
+def pin_levels(cycle):
+    """Logic value of every input pin during one cycle."""
+    values = {pin: 0 for pin in INPUTS}
+    if cycle.kind != "idle":
+        values["CE"] = 1
+        values["WE"] = int(cycle.kind == "write")
+        word = cycle.word
+        for bit in range(5):
+            values[f"A{bit}"] = (word >> bit) & 1
+        if cycle.kind == "write":
+            for bit in range(BITS):
+                values[f"D{bit}"] = (cycle.data >> bit) & 1
+    return values
+
+
 # ----------------------------------------------------------------------------
-# Deck parts
+# Shared body
 # ----------------------------------------------------------------------------
+
+def ruled(title):
+    rule = "* " + "-" * 76
+    return [rule, f"* {title}", rule, ""]
+
 
 def banner(name, text):
     rule = "* " + "-" * 76
@@ -221,6 +281,15 @@ def macro_instance():
     return lines
 
 
+def body(supply_level="{vdd}", supply_note=()):
+    return (ruled("Macro, supplies and loads") + includes()
+            + supplies(supply_level, supply_note) + macro_instance())
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
 def pwl(points):
     """PWL text from (time_ns, level) steps, with kit-like input edges."""
     text = []
@@ -240,30 +309,37 @@ def level(value):
     return "{vdd}" if value else "0"
 
 
-def pin_levels(cycle):
-    """Logic value of every input pin during one cycle."""
-    values = {pin: 0 for pin in INPUTS}
-    if cycle.kind != "idle":
-        values["CE"] = 1
-        values["WE"] = int(cycle.kind == "write")
-        word = cycle.word
-        for bit in range(5):
-            values[f"A{bit}"] = (word >> bit) & 1
-        if cycle.kind == "write":
-            for bit in range(BITS):
-                values[f"D{bit}"] = (cycle.data >> bit) & 1
-    return values
+def clock():
+    return ["* clock, 100 MHz, through a kit buffer",
+            f"VCLK clks 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_PS}p {EDGE_PS}p "
+            f"{PERIOD_NS / 2 - EDGE_PS / 1000:.3f}n {PERIOD_NS}n)",
+            "XBCLK CLK clks vin 0 sg13g2_buf_4",
+            ""]
 
 
-def stimulus(cycles, fixed=None, screen=0):
+def stopped_clock():
+    return ["* One CLK edge with CE low sets the registers, then the clock stops",
+            "* low, so PREB stays low and every wordline stays low.",
+            f"VCLK clks 0 PWL(0 0 {FIRST_EDGE_NS}n 0 {FIRST_EDGE_NS + 0.1}n {{vdd}} "
+            f"{FIRST_EDGE_NS + 5}n {{vdd}} {FIRST_EDGE_NS + 5.1}n 0)",
+            "XBCLK CLK clks vin 0 sg13g2_buf_4"]
+
+
+def input_buffer(pin):
+    return f"XB{pin} {pin} {pin.lower()}s vin 0 sg13g2_buf_2"
+
+
+def screen(value=0, heading=True):
+    lines = ["", "* screen pin, static"] if heading else []
+    return lines + [f"VSCREEN screens 0 {level(value)}",
+                    "XBSCREEN SCREEN screens vin 0 sg13g2_buf_1", ""]
+
+
+def stimulus(cycles, fixed=None, screen_level=0):
     """Kit buffers on every pin. Inputs move at each CLK fall."""
     fixed = fixed or {}
-    lines = ["* clock, 100 MHz, through a kit buffer",
-             f"VCLK clks 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS}n {EDGE_PS}p {EDGE_PS}p "
-             f"{PERIOD_NS / 2 - EDGE_PS / 1000:.3f}n {PERIOD_NS}n)",
-             "XBCLK CLK clks vin 0 sg13g2_buf_4",
-             "",
-             "* inputs, set half a cycle ahead of each CLK rise"]
+    lines = ruled("Stimulus") + clock()
+    lines.append("* inputs, set half a cycle ahead of each CLK rise")
     for pin in INPUTS:
         if pin in fixed:
             lines.append(f"V{pin} {pin.lower()}s 0 {fixed[pin]}")
@@ -273,18 +349,68 @@ def stimulus(cycles, fixed=None, screen=0):
                 when = 0.0 if index == 0 else edge_ns(index) - PERIOD_NS / 2
                 steps.append((when, level(pin_levels(cycle)[pin])))
             lines.append(f"V{pin} {pin.lower()}s 0 PWL({pwl(steps)})")
-        lines.append(f"XB{pin} {pin} {pin.lower()}s vin 0 sg13g2_buf_2")
-    lines += ["",
-              "* screen pin, static",
-              f"VSCREEN screens 0 {level(screen)}",
-              "XBSCREEN SCREEN screens vin 0 sg13g2_buf_1",
-              ""]
-    return lines
+        lines.append(input_buffer(pin))
+    return lines + screen(screen_level)
 
+
+def standby_stimulus():
+    lines = ruled("Stimulus") + stopped_clock()
+    for pin in INPUTS:
+        lines.append(f"V{pin} {pin.lower()}s 0 0")
+        lines.append(input_buffer(pin))
+    return lines + screen(heading=False)
+
+
+def controller_stimulus():
+    """The march controller in Icarus drives every input through the same
+    kit buffers, and reads the buffered CLK and the loaded Q."""
+    ports_in = ["ctl_clk", "ctl_rst_n", "ctl_start", "ctl_checker"] + \
+               [f"ctl_q{bit}" for bit in reversed(range(BITS))]
+    ports_out = [f"ctl_{pin.lower()}" for pin in INPUTS] + [f"ctl_{name}" for name in STATUS]
+    analog_in = ["CLK", "resets", "starts", "checkers"] + \
+                [f"Q{bit}" for bit in reversed(range(BITS))]
+    analog_out = [f"{pin.lower()}s" for pin in INPUTS] + [f"status_{name}" for name in STATUS]
+
+    lines = ruled("March C- controller") + [
+        "* make netlists compiles rtl/march_cosim.sv and rtl/march_c.sv into the",
+        "* .vvp below. Every XSPICE delay is set, because each defaults to 1 ns.",
+        "* The controller launches CE, WE, A and D on the CLK rise that the macro",
+        "* samples, so they reach the pins only a bridge delay and a kit buffer",
+        "* after CLK, close to the hold time at the pins (design review D12).",
+        f".model ctl_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM_VVP}\"]",
+        f"+ delay={COSIM_DELAY_PS}p",
+        f".model ctl_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}",
+        f"+ rise_delay={BRIDGE_DELAY_PS}p fall_delay={BRIDGE_DELAY_PS}p",
+        f".model ctl_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}",
+        f"+ input_load=1f t_rise={EDGE_PS}p t_fall={EDGE_PS}p",
+        "",
+        "* reset, start and background",
+        f"VRESET resets 0 PWL(0 0 {RESET_RELEASE_NS:.3f}n 0 "
+        f"{RESET_RELEASE_NS + EDGE_PS / 1000:.3f}n {{vdd}})",
+        f"VSTART starts 0 PWL(0 0 {START_NS:.3f}n 0 {START_NS + EDGE_PS / 1000:.3f}n {{vdd}})",
+        "VCHECKER checkers 0 {vdd}",
+        "",
+        "* bridges and controller",
+        "ACTL_IN  [" + " ".join(analog_in) + "]",
+        "+ [" + " ".join(ports_in) + "] ctl_adc",
+        "ACTL     [" + " ".join(ports_in) + "]",
+        "+ [" + " ".join(ports_out) + "] ctl_cosim",
+        "ACTL_OUT [" + " ".join(ports_out) + "]",
+        "+ [" + " ".join(analog_out) + "] ctl_dac",
+        "",
+        "* inputs, from the controller through kit buffers",
+    ]
+    lines += [input_buffer(pin) for pin in INPUTS]
+    return lines + screen()
+
+
+# ----------------------------------------------------------------------------
+# Presets, saves and options
+# ----------------------------------------------------------------------------
 
 def presets(cell_value):
     """.ic lines for every cell and the output latches."""
-    lines = ["* cell presets"]
+    lines = ruled("Presets") + ["* cell presets"]
     for row in range(ROWS):
         for column in range(COLUMNS):
             value = cell_value(row, column)
@@ -299,9 +425,6 @@ def presets(cell_value):
     return lines
 
 
-COLUMNS = 2 * BITS
-
-
 def part_preset(row, column):
     """The part's own rows start inverted, so that its first writes flip."""
     bit = pattern_bit(row, column)
@@ -310,6 +433,16 @@ def part_preset(row, column):
 
 def plain_preset(row, column):
     return f"{pattern_bit(row, column)}*vdd"
+
+
+def saves(extra=()):
+    names = ["v(CLK)", "v(vdd)"] + [f"v(Q{bit})" for bit in range(BITS)]
+    names += list(extra)
+    lines = ruled("Simulation") + ["* saved nodes"]
+    for start in range(0, len(names), 8):
+        lines.append(".save " + " ".join(names[start:start + 8]))
+    lines.append("")
+    return lines
 
 
 STEP_NOTE = [
@@ -325,193 +458,54 @@ STEP_NOTE = [
     "* reads only.",
 ]
 
+MARCH_NOTE = [
+    "* The output step sets the checks' time grid. The deck runs trapezoidal",
+    "* integration with reltol=1e-4 and trtol=7, as the macro deck does, and",
+    "* a 100 ps step cap, because with the macro deck's 1 ns cap the ff run",
+    "* stopped on a too-small time step at 70 ns. A reference run at tt with",
+    "* gear, reltol=1e-5, a 100 ps cap and trtol=1 (4,631 s of CPU) gave the",
+    "* same pass and the same bit and pin errors as the 1 ns cap, and a launch",
+    "* delay 4.5 ps shorter (0.138 against 0.143 ns).",
+]
+MARCH_MAX_STEP_PS = 100
 
-def options(stop_ns, note=STEP_NOTE, start=" uic", max_step_ps=MAX_STEP_PS, extra=""):
+POWER_UP_NOTE = [
+    "* No uic and no .ic, so the transient starts from the operating point",
+    "* with every source at 0 V. Trapezoidal integration, reltol=1e-4 and a",
+    "* 100 ps step cap: a reference run at tt with reltol=1e-5 and a 20 ps",
+    "* cap gave the same bit errors and a ramp peak 1.7% lower (0.799 against",
+    "* 0.813 mA), for 2.9 times the CPU time.",
+]
+
+
+def options(stop_ns, note=STEP_NOTE, start=" uic", max_step_ps=MAX_STEP_PS, extra="",
+            method="trap"):
     return (["* simulation"] + note +
-            [f".option method=trap klu{extra}",
+            [f".option method={method} klu{extra}",
              f".tran {STEP_PS}p {stop_ns:.1f}n 0 {max_step_ps}p{start}",
              ""])
 
 
-def saves(extra=()):
-    names = ["v(CLK)", "v(vdd)"] + [f"v(Q{bit})" for bit in range(BITS)]
-    names += list(extra)
-    lines = ["* saved nodes"]
-    for start in range(0, len(names), 8):
-        lines.append(".save " + " ".join(names[start:start + 8]))
-    lines.append("")
-    return lines
-
-
 # ----------------------------------------------------------------------------
-# Control scripts
+# Sequence tables
 # ----------------------------------------------------------------------------
 
-def index_of(time_ns):
-    return int(round(time_ns * 1000 / STEP_PS))
-
-
-def read_checks(cycles, timing=True):
-    """Errors at the sample point and time on the wrong side, every read."""
-    lines = ["* reads"]
-    held = None
+def sequence_comment(cycles, heading, keeps=True):
+    lines = ruled("Sequence") + list(heading)
     for index, cycle in enumerate(cycles):
-        if cycle.kind == "idle" and held is not None:
-            # A CE-low cycle must leave Q as the last read set it.
-            stop = index_of(edge_ns(index + 1) - SAMPLE_BEFORE_NS)
-            lines.append(f"* cycle {index}: idle, Q holds {held:02X}")
-            for bit in range(BITS):
-                wrong = f"v(q{bit}) lt thr" if (held >> bit) & 1 else f"v(q{bit}) gt thr"
-                lines.append(f"let wrong = {wrong}")
-                lines.append(f"let bit_errors = bit_errors + wrong[{stop}]")
-            continue
-        if cycle.kind != "read":
-            continue
-        held = cycle.expect
-        start = index_of(edge_ns(index))
-        stop = index_of(edge_ns(index + 1) - SAMPLE_BEFORE_NS)
-        lines.append(f"* cycle {index}: read word {cycle.word}, expect {cycle.expect:02X}")
-        for bit in range(BITS):
-            expect = (cycle.expect >> bit) & 1
-            wrong = f"v(q{bit}) lt thr" if expect else f"v(q{bit}) gt thr"
-            lines.append(f"let wrong = {wrong}")
-            lines.append(f"let bit_errors = bit_errors + wrong[{stop}]")
-            if timing:
-                lines.append(f"let late = mean(wrong[{start},{stop}]) * {stop - start + 1} * {STEP_PS}p")
-                lines.append("let t_q = (late gt t_q) * late + (late le t_q) * t_q")
-    lines.append("")
-    return lines
-
-
-def hazard_checks(cycles, part):
-    """Peaks of wordlines and write selects that must stay closed."""
-    rows = range(WORDS_PER_PART // 2 * part, WORDS_PER_PART // 2 * (part + 1))
-    stop_index = index_of(edge_ns(len(cycles)))
-    first = index_of(FIRST_EDGE_NS)
-    lines = [f"if part_found eq {part}"]
-    for row in range(ROWS):
-        if row in rows:
-            continue
-        lines.append(f"let peak = vecmax(v(xm.wl{row})[{first},{stop_index}])")
-        lines.append("let wl_peak = (peak gt wl_peak) * peak + (peak le wl_peak) * wl_peak")
-    for index, cycle in enumerate(cycles):
-        start = index_of(edge_ns(index))
-        stop = min(index_of(edge_ns(index + 1)), stop_index)
-        selected = None
-        if cycle.kind != "idle":
-            selected = WORDS_PER_PART // 2 * part + cycle.word // 2
-        for row in rows:
-            if row == selected:
-                continue
-            lines.append(f"let peak = vecmax(v(xm.wl{row})[{start},{stop}])")
-            lines.append("let wl_peak = (peak gt wl_peak) * peak + (peak le wl_peak) * wl_peak")
-    lines.append("end")
-    return lines
-
-
-def wsel_checks(cycles):
-    lines = ["* write selects"]
-    stop_index = index_of(edge_ns(len(cycles)))
-    for index, cycle in enumerate(cycles):
-        start = index_of(edge_ns(index))
-        stop = min(index_of(edge_ns(index + 1)), stop_index)
-        for column in range(2):
-            if cycle.kind == "write" and cycle.word % 2 == column:
-                continue
-            lines.append(f"let peak = vecmax(v(xm.wsel{column})[{start},{stop}])")
-            lines.append("let wsel_peak = (peak gt wsel_peak) * peak + (peak le wsel_peak) * wsel_peak")
-    lines.append("")
-    return lines
-
-
-def write_floor_checks(cycles):
-    """Highest floor of the written bitline of bit 0, over every write."""
-    lines = ["* written bitline floor, bit 0"]
-    first = True
-    for index, cycle in enumerate(cycles):
-        if cycle.kind != "write":
-            continue
-        column = cycle.word % 2
-        low_side = "bl" if (cycle.data & 1) == 0 else "blb"
-        start = index_of(edge_ns(index))
-        stop = index_of(edge_ns(index) + PERIOD_NS / 2)
-        lines.append(f"let floor_now = vecmin(v(xm.xbit0.xslice.{low_side}{column})[{start},{stop}])")
-        if first:
-            lines.append("let bl_floor = floor_now")
-            first = False
+        kept = ""
+        if cycle.kind == "write":
+            text = f"write word {cycle.word} <- {cycle.data:02X}"
+        elif cycle.kind == "read":
+            text = f"read  word {cycle.word} -> {cycle.expect:02X}"
+            if keeps:
+                bits = [f"Q{bit}" for bit in reversed(range(BITS)) if (cycle.keeps >> bit) & 1]
+                kept = " ".join(bits)
         else:
-            lines.append("let bl_floor = (floor_now gt bl_floor) * floor_now"
-                         " + (floor_now le bl_floor) * bl_floor")
+            text = "idle"
+        lines.append(f"*   cycle {index:2d}  {edge_ns(index):6.1f} ns  {text:24s} "
+                     f"{cycle.label:12s} {kept}".rstrip())
     lines.append("")
-    return lines
-
-
-def macro_deck(screen=0):
-    cycles = macro_cycles()
-    check_sequence(cycles, part_words(), q_start=0)
-    stop_ns = edge_ns(len(cycles))
-    window = [index for index, cycle in enumerate(cycles) if cycle.label == "power"]
-    power_from = edge_ns(window[0])
-    power_to = edge_ns(window[-1] + 1)
-
-    if screen:
-        lines = ["figmar whole-macro bench with SCREEN high, one part of eight words", ""]
-        lines += banner("macro_screen.sp", "whole macro on the early sense tap")
-    else:
-        lines = ["figmar whole-macro bench, 100 MHz, one part of eight words", ""]
-        lines += banner("macro.sp", "whole macro, pattern, power and hazards")
-    lines += includes()
-    lines += cell_map_comment()
-    lines += sequence_comment(cycles, [
-        "* Sequence, words within the part (add 8 * part for the address). Q",
-        "* starts at 00, and every read flips every bit of Q except those named",
-        "* in the last column. The code reads flip four bits each, the most that",
-        "* AA, CC and F0 allow, and Q7 stays high through all three."])
-    lines += supplies()
-    lines += macro_instance()
-    lines += ["* The part number comes from the run's own .param part, which a",
-              "* default here would override, so the deck defines none.",
-              "Vpart partno 0 {part}", ""]
-    lines += stimulus(cycles, fixed={"A4": "{vdd*floor(part/2)}",
-                                     "A3": "{vdd*(part-2*floor(part/2))}"}, screen=screen)
-    lines += presets(part_preset)
-    wl = [f"v(xm.wl{row})" for row in range(ROWS)]
-    bitlines = [f"v(xm.xbit0.xslice.{side}{column})" for side in ("bl", "blb") for column in (0, 1)]
-    lines += saves(["v(partno)"] + wl + ["v(xm.wsel0)", "v(xm.wsel1)"] + bitlines
-                   + ["i(VVDD)", "i(VVDDA)"])
-    lines += options(stop_ns)
-
-    lines += [".control",
-              "run",
-              "linearize",
-              f"meas tran supply find v(vdd) at={FIRST_EDGE_NS / 2}n",
-              f"meas tran pwr_vdd avg i(VVDD) from={power_from}n to={power_to}n",
-              f"meas tran pwr_vdda avg i(VVDDA) from={power_from}n to={power_to}n",
-              "let power_uw = -1e6 * supply * (pwr_vdd + pwr_vdda)",
-              "let thr = supply / 2",
-              "let part_found = floor(v(partno)[0] + 0.5)",
-              "let bit_errors = 0",
-              "let t_q = 0",
-              "let wl_peak = 0",
-              "let wsel_peak = 0",
-              ""]
-    lines += read_checks(cycles)
-    for part in range(PARTS):
-        lines += hazard_checks(cycles, part)
-    lines.append("")
-    lines += wsel_checks(cycles)
-    lines += write_floor_checks(cycles)
-    lines += ["let t_q_ns = 1e9 * t_q",
-              "echo \"bit_errors = $&bit_errors\"",
-              "echo \"power_uw = $&power_uw\"",
-              "echo \"t_q_ns = $&t_q_ns\"",
-              "echo \"wl_unselected_peak_v = $&wl_peak\"",
-              "echo \"wsel_peak_v = $&wsel_peak\"",
-              "echo \"bl_write_min_v = $&bl_floor\"",
-              ".endc",
-              "",
-              ".end",
-              ""]
     return lines
 
 
@@ -525,21 +519,187 @@ def cell_map_comment():
     return lines
 
 
-def sequence_comment(cycles, heading):
-    lines = list(heading)
-    for index, cycle in enumerate(cycles):
-        kept = ""
-        if cycle.kind == "write":
-            text = f"write word {cycle.word} <- {cycle.data:02X}"
-        elif cycle.kind == "read":
-            text = f"read  word {cycle.word} -> {cycle.expect:02X}"
-            bits = [f"Q{bit}" for bit in reversed(range(BITS)) if (cycle.keeps >> bit) & 1]
-            kept = " ".join(bits)
-        else:
-            text = "idle"
-        lines.append(f"*   cycle {index:2d}  {edge_ns(index):6.1f} ns  {text:24s} "
-                     f"{cycle.label:12s} {kept}".rstrip())
-    lines.append("")
+def compose(name, values):
+    return f"compose {name:10s} values " + " ".join(str(value) for value in values)
+
+
+def cycle_table(cycles):
+    """The sequence as vectors: kind (0 idle, 1 write, 2 read), word and the
+    data that a write stores or a read expects."""
+    words = [cycle.word if cycle.kind != "idle" else 0 for cycle in cycles]
+    data = [cycle.data if cycle.kind == "write" else
+            cycle.expect if cycle.kind == "read" else 0 for cycle in cycles]
+    return ["* sequence table, one entry a cycle: kind (0 idle, 1 write, 2 read),",
+            "* word, and the data written or expected",
+            compose("kind", [KINDS[cycle.kind] for cycle in cycles]),
+            compose("word", words),
+            compose("data", data),
+            ""]
+
+
+def grid():
+    """Sample indices on the linearized grid."""
+    return [f"let first      = {index_of(FIRST_EDGE_NS)}",
+            f"let per_cycle  = {index_of(PERIOD_NS)}",
+            f"let before     = {index_of(SAMPLE_BEFORE_NS)}",
+            ""]
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+BIT_LIST = " ".join(str(bit) for bit in range(BITS))
+ROW_LIST = " ".join(str(row) for row in range(ROWS))
+
+
+def q_checks(timing=True):
+    """Q at the end of every read, and of every idle cycle after one, and
+    the time that Q spends on the wrong side during each read."""
+    lines = ["* Q, every read and every idle cycle after one",
+             "let held = -1",
+             "let cycle = 0",
+             "while cycle < length(kind)",
+             "  let start = first + per_cycle * cycle",
+             "  let stop = start + per_cycle - before",
+             "  if kind[cycle] eq 2",
+             "    let held = data[cycle]",
+             "  end",
+             "  if (kind[cycle] eq 2) + (kind[cycle] eq 0) * (held ge 0)",
+             f"    foreach bit {BIT_LIST}",
+             "      let want = floor(held / 2^$bit) % 2",
+             "      let wrong = want * (v(q$bit) lt thr) + (1 - want) * (v(q$bit) gt thr)",
+             "      let bit_errors = bit_errors + wrong[stop]"]
+    if timing:
+        lines += ["      if kind[cycle] eq 2",
+                  f"        let late = mean(wrong[start,stop]) * (stop - start + 1) * {STEP_PS}p",
+                  "        let t_q = (late gt t_q) * late + (late le t_q) * t_q",
+                  "      end"]
+    lines += ["    end",
+              "  end",
+              "  let cycle = cycle + 1",
+              "end",
+              ""]
+    return lines
+
+
+def hazard_checks(cycles):
+    """Wordlines and write selects that must stay closed, and the floor of
+    the written bitline of bit 0."""
+    last = index_of(edge_ns(len(cycles)))
+    rows_per_part = WORDS_PER_PART // 2
+    return [
+        "* wordlines of the other parts, over the whole run",
+        f"foreach row {ROW_LIST}",
+        f"  if floor($row / {rows_per_part}) ne part_found",
+        f"    let peak = vecmax(v(xm.wl$row)[first,{last}])",
+        "    let wl_peak = (peak gt wl_peak) * peak + (peak le wl_peak) * wl_peak",
+        "  end",
+        "end",
+        "",
+        "* the part's own rows, write selects and written bitline, each cycle",
+        "let bl_floor = -1e30",
+        "let cycle = 0",
+        "while cycle < length(kind)",
+        "  let start = first + per_cycle * cycle",
+        "  let stop = start + per_cycle",
+        "  let selected = (kind[cycle] eq 0) * (-1)"
+        f" + (kind[cycle] ne 0) * floor(word[cycle] / 2)",
+        f"  foreach row {ROW_LIST}",
+        f"    if (floor($row / {rows_per_part}) eq part_found)"
+        f" * (($row - {rows_per_part} * part_found) ne selected)",
+        "      let peak = vecmax(v(xm.wl$row)[start,stop])",
+        "      let wl_peak = (peak gt wl_peak) * peak + (peak le wl_peak) * wl_peak",
+        "    end",
+        "  end",
+        "  foreach column 0 1",
+        "    if (kind[cycle] ne 1) + ((word[cycle] % 2) ne $column)",
+        "      let peak = vecmax(v(xm.wsel$column)[start,stop])",
+        "      let wsel_peak = (peak gt wsel_peak) * peak + (peak le wsel_peak) * wsel_peak",
+        "    end",
+        "    if (kind[cycle] eq 1) * ((word[cycle] % 2) eq $column)",
+        "      if data[cycle] % 2",
+        "        let floor_now = vecmin(v(xm.xbit0.xslice.blb$column)"
+        f"[start,start + {index_of(PERIOD_NS / 2)}])",
+        "      else",
+        "        let floor_now = vecmin(v(xm.xbit0.xslice.bl$column)"
+        f"[start,start + {index_of(PERIOD_NS / 2)}])",
+        "      end",
+        "      let bl_floor = (floor_now gt bl_floor) * floor_now"
+        " + (floor_now le bl_floor) * bl_floor",
+        "    end",
+        "  end",
+        "  let cycle = cycle + 1",
+        "end",
+        "",
+    ]
+
+
+def echo(names):
+    return [f"echo \"{printed} = $&{value}\"" for printed, value in names]
+
+
+def control(lines):
+    return ruled("Checks") + [".control"] + lines + [".endc", "", ".end", ""]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def macro_deck(screen_level=0):
+    cycles = macro_cycles()
+    check_sequence(cycles, part_words(), q_start=0)
+    stop_ns = edge_ns(len(cycles))
+    window = [index for index, cycle in enumerate(cycles) if cycle.label == "power"]
+    power_from = edge_ns(window[0])
+    power_to = edge_ns(window[-1] + 1)
+
+    if screen_level:
+        lines = ["figmar whole-macro bench with SCREEN high, one part of eight words", ""]
+        lines += banner("macro_screen.sp", "whole macro on the early sense tap")
+    else:
+        lines = ["figmar whole-macro bench, 100 MHz, one part of eight words", ""]
+        lines += banner("macro.sp", "whole macro, pattern, power and hazards")
+    lines += sequence_comment(cycles, [
+        "* Words within the part (add 8 * part for the address). Q starts at",
+        "* 00, and every read flips every bit of Q except those named in the",
+        "* last column. The code reads flip four bits each, the most that AA, CC",
+        "* and F0 allow, and Q7 stays high through all three.", ""])
+    lines += cell_map_comment()
+    lines += body()
+    lines += ["* The part number comes from the run's own .param part, which a",
+              "* default here would override, so the deck defines none.",
+              "Vpart partno 0 {part}", ""]
+    lines += stimulus(cycles, fixed={"A4": "{vdd*floor(part/2)}",
+                                     "A3": "{vdd*(part-2*floor(part/2))}"},
+                      screen_level=screen_level)
+    lines += presets(part_preset)
+    wl = [f"v(xm.wl{row})" for row in range(ROWS)]
+    bitlines = [f"v(xm.xbit0.xslice.{side}{column})" for side in ("bl", "blb") for column in (0, 1)]
+    lines += saves(["v(partno)"] + wl + ["v(xm.wsel0)", "v(xm.wsel1)"] + bitlines
+                   + ["i(VVDD)", "i(VVDDA)"])
+    lines += options(stop_ns)
+
+    lines += control(
+        ["run",
+         "linearize",
+         f"meas tran supply find v(vdd) at={FIRST_EDGE_NS / 2}n",
+         f"meas tran pwr_vdd avg i(VVDD) from={power_from}n to={power_to}n",
+         f"meas tran pwr_vdda avg i(VVDDA) from={power_from}n to={power_to}n",
+         "let power_uw = -1e6 * supply * (pwr_vdd + pwr_vdda)",
+         "let thr = supply / 2",
+         "let part_found = floor(v(partno)[0] + 0.5)",
+         "let bit_errors = 0",
+         "let t_q = 0",
+         "let wl_peak = 0",
+         "let wsel_peak = 0",
+         ""]
+        + cycle_table(cycles) + grid() + q_checks() + hazard_checks(cycles)
+        + ["let t_q_ns = 1e9 * t_q"]
+        + echo([("bit_errors", "bit_errors"), ("power_uw", "power_uw"),
+                ("t_q_ns", "t_q_ns"), ("wl_unselected_peak_v", "wl_peak"),
+                ("wsel_peak_v", "wsel_peak"), ("bl_write_min_v", "bl_floor")]))
     return lines
 
 
@@ -547,29 +707,39 @@ def access_deck():
     cycles = access_cycles()
     check_sequence(cycles, {word: pattern_word(word) for word in range(ROWS * 2)}, q_start=0)
     stop_ns = edge_ns(len(cycles))
+    reads = [index for index, cycle in enumerate(cycles) if cycle.kind == "read"]
     lines = ["figmar read access from the CLK edge, whole macro", ""]
     lines += banner("access.sp", "read access time from CLK")
-    lines += includes()
-    lines += sequence_comment(cycles, ["* Sequence, full word addresses. Every read flips every bit of Q."])
-    lines += supplies()
-    lines += macro_instance()
+    lines += sequence_comment(cycles, ["* Full word addresses. Every read flips every bit of Q.", ""])
+    lines += body()
     lines += stimulus(cycles)
     lines += presets(plain_preset)
     lines += saves()
     lines += options(stop_ns)
-    lines += [".control", "run",
-              f"meas tran supply find v(vdd) at={FIRST_EDGE_NS / 2}n",
-              "let thr = supply / 2",
-              "let t_access = 0"]
-    for number, index in enumerate(i for i, c in enumerate(cycles) if c.kind == "read"):
-        lines.append(f"meas tran clk{number} when v(CLK)=thr rise=1 td={edge_ns(index) - 1}n")
-        for bit in range(BITS):
-            lines.append(f"meas tran q{bit}x{number} when v(Q{bit})=thr cross={number + 1}")
-            lines.append(f"let late = q{bit}x{number} - clk{number}")
-            lines.append("let t_access = (late gt t_access) * late + (late le t_access) * t_access")
-    lines += ["let t_access_ns = 1e9 * t_access",
-              "echo \"t_access_ns = $&t_access_ns\"",
-              ".endc", "", ".end", ""]
+    lines += control(
+        ["run",
+         f"meas tran supply find v(vdd) at={FIRST_EDGE_NS / 2}n",
+         "let thr = supply / 2",
+         "let t_access = 0",
+         "",
+         "* Q crossings against the CLK rise of each read. Every read flips",
+         "* every Q, so the n-th read is the n-th crossing.",
+         compose("reads", reads),
+         "let number = 0",
+         "while number < length(reads)",
+         f"  let clk_from = {FIRST_EDGE_NS - 1}n + {PERIOD_NS}n * reads[number]",
+         "  meas tran clk_rise when v(CLK)=thr rise=1 td=$&clk_from",
+         "  let crossing = number + 1",
+         f"  foreach bit {BIT_LIST}",
+         "    meas tran q_cross when v(Q$bit)=thr cross=$&crossing",
+         "    let late = q_cross - clk_rise",
+         "    let t_access = (late gt t_access) * late + (late le t_access) * t_access",
+         "  end",
+         "  let number = number + 1",
+         "end",
+         "",
+         "let t_access_ns = 1e9 * t_access"]
+        + echo([("t_access_ns", "t_access_ns")]))
     return lines
 
 
@@ -577,40 +747,19 @@ def leakage_deck():
     stop_ns = 120.0
     lines = ["figmar standby current, clock stopped, precharge on", ""]
     lines += banner("leakage.sp", "array and macro standby current")
-    lines += includes()
-    lines += supplies()
-    lines += macro_instance()
-    lines += ["* One CLK edge with CE low sets the registers, then the clock stops",
-              "* low, so PREB stays low and every wordline stays low.",
-              f"VCLK clks 0 PWL(0 0 {FIRST_EDGE_NS}n 0 {FIRST_EDGE_NS + 0.1}n {{vdd}} "
-              f"{FIRST_EDGE_NS + 5}n {{vdd}} {FIRST_EDGE_NS + 5.1}n 0)",
-              "XBCLK CLK clks vin 0 sg13g2_buf_4"]
-    for pin in INPUTS:
-        lines.append(f"V{pin} {pin.lower()}s 0 0")
-        lines.append(f"XB{pin} {pin} {pin.lower()}s vin 0 sg13g2_buf_2")
-    lines += ["VSCREEN screens 0 0",
-              "XBSCREEN SCREEN screens vin 0 sg13g2_buf_1", ""]
+    lines += body()
+    lines += standby_stimulus()
     lines += presets(plain_preset)
     lines += saves(["i(VVDD)", "i(VVDDA)", "v(xm.preb)", "v(xm.wl0)"])
     lines += options(stop_ns)
-    lines += [".control", "run",
-              "meas tran i_vdda avg i(VVDDA) from=80n to=120n",
-              "meas tran i_vdd avg i(VVDD) from=80n to=120n",
-              "let i_array_ua = -1e6 * i_vdda",
-              "let i_total_ua = -1e6 * (i_vdda + i_vdd)",
-              "echo \"i_array_ua = $&i_array_ua\"",
-              "echo \"i_total_ua = $&i_total_ua\"",
-              ".endc", "", ".end", ""]
+    lines += control(
+        ["run",
+         "meas tran i_vdda avg i(VVDDA) from=80n to=120n",
+         "meas tran i_vdd avg i(VVDD) from=80n to=120n",
+         "let i_array_ua = -1e6 * i_vdda",
+         "let i_total_ua = -1e6 * (i_vdda + i_vdd)"]
+        + echo([("i_array_ua", "i_array_ua"), ("i_total_ua", "i_total_ua")]))
     return lines
-
-
-POWER_UP_NOTE = [
-    "* No uic and no .ic, so the transient starts from the operating point",
-    "* with every source at 0 V. Trapezoidal integration, reltol=1e-4 and a",
-    "* 100 ps step cap: a reference run at tt with reltol=1e-5 and a 20 ps",
-    "* cap gave the same bit errors and a ramp peak 1.7% lower (0.799 against",
-    "* 0.813 mA), for 2.9 times the CPU time.",
-]
 
 
 def power_up_deck(note=POWER_UP_NOTE, max_step_ps=POWER_UP_MAX_STEP_PS, extra=""):
@@ -621,50 +770,299 @@ def power_up_deck(note=POWER_UP_NOTE, max_step_ps=POWER_UP_MAX_STEP_PS, extra=""
 
     lines = ["figmar power-up from zero volts, whole macro, no preset state", ""]
     lines += banner("power_up.sp", "whole macro from zero volts")
-    lines += includes()
     lines += sequence_comment(cycles, [
-        "* Sequence, full word addresses. The supplies ramp from 0 to vdd over",
-        f"* the first {RAMP_NS:.0f} ns with CE low. Q is unknown until the first read,",
-        "* and every later read flips every bit of Q."])
-    lines += supplies(f"PWL(0 0 {RAMP_NS:.1f}n {{vdd}})",
-                      ["* All three ramp together, so no pin rises above the macro's supply."])
-    lines += macro_instance()
+        "* Full word addresses. The supplies ramp from 0 to vdd over the first",
+        f"* {RAMP_NS:.0f} ns with CE low. Q is unknown until the first read, and every",
+        "* later read flips every bit of Q.", ""])
+    lines += body(f"PWL(0 0 {RAMP_NS:.1f}n {{vdd}})",
+                  ["* All three ramp together, so no pin rises above the macro's supply."])
     lines += stimulus(cycles)
     lines += saves(["v(vdda)", "i(VVDD)", "i(VVDDA)"])
     lines += options(stop_ns, note, start="", max_step_ps=max_step_ps, extra=extra)
 
-    lines += [".control",
-              "run",
-              "",
-              "* supply peaks during the ramp",
-              "* They are taken on the simulator's own time points and printed",
-              "* before linearize, whose new plot holds none of the measures.",
-              f"meas tran vdd_low min i(VVDD) from=0 to={RAMP_NS:.1f}n",
-              f"meas tran vdda_low min i(VVDDA) from=0 to={RAMP_NS:.1f}n",
-              "let i_low = (vdd_low lt vdda_low) * vdd_low + (vdd_low ge vdda_low) * vdda_low",
-              "let i_peak_ma = -1e3 * i_low",
-              "echo \"i_peak_ma = $&i_peak_ma\"",
-              "",
-              "linearize v(vdd) " + " ".join(f"v(Q{bit})" for bit in range(BITS)),
-              f"meas tran supply find v(vdd) at={settled_ns:.1f}n",
-              "let thr = supply / 2",
-              "let bit_errors = 0",
-              ""]
-    lines += read_checks(cycles, timing=False)
-    lines += ["echo \"bit_errors = $&bit_errors\"",
-              ".endc",
-              "",
-              ".end",
-              ""]
+    lines += control(
+        ["run",
+         "",
+         "* supply peaks during the ramp",
+         "* They are taken on the simulator's own time points and printed",
+         "* before linearize, whose new plot holds none of the measures.",
+         f"meas tran vdd_low min i(VVDD) from=0 to={RAMP_NS:.1f}n",
+         f"meas tran vdda_low min i(VVDDA) from=0 to={RAMP_NS:.1f}n",
+         "let i_low = (vdd_low lt vdda_low) * vdd_low + (vdd_low ge vdda_low) * vdda_low",
+         "let i_peak_ma = -1e3 * i_low",
+         "echo \"i_peak_ma = $&i_peak_ma\"",
+         "",
+         "linearize v(vdd) " + " ".join(f"v(Q{bit})" for bit in range(BITS)),
+         f"meas tran supply find v(vdd) at={settled_ns:.1f}n",
+         "let thr = supply / 2",
+         "let bit_errors = 0",
+         ""]
+        + cycle_table(cycles) + grid() + q_checks(timing=False)
+        + echo([("bit_errors", "bit_errors")]))
     return lines
 
 
+def first_changes(cycles):
+    """For every input pin, the cycles of its first rise and first fall
+    when every cycle before it sets the pin. Reads leave D unset and idle
+    cycles leave A and D unset once the run has started."""
+    changes = []
+    for pin in INPUTS:
+        value, started = 0, False
+        found = {}
+        for index, cycle in enumerate(cycles):
+            started = started or cycle.kind != "idle"
+            unset = (pin.startswith("D") and cycle.kind == "read") or \
+                    (pin[0] in "AD" and cycle.kind == "idle" and started)
+            if unset:
+                break
+            now = pin_levels(cycle)[pin]
+            if now != value:
+                found.setdefault("rise" if now else "fall", index)
+            value = now
+        changes += [(pin, way, index) for way, index in found.items()]
+    return changes
+
+
+def march_deck(note=MARCH_NOTE, max_step_ps=MARCH_MAX_STEP_PS, extra="", method="trap", trtol=7):
+    cycles = march_cycles()
+    check_sequence(cycles, {}, q_start=None)
+    stop_ns = edge_ns(len(cycles))
+    last_read = max(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
+    changes = first_changes(cycles)
+
+    lines = [f"figmar march C- through d_cosim, words 0 to {MARCH_LAST}, checkerboard", ""]
+    lines += banner("march.sp", "whole macro under the march C- controller")
+    lines += sequence_comment(cycles, [
+        f"* Words 0 to {MARCH_LAST} (rows 0 and 1) on the checkerboard background, as the",
+        "* macro registers them at each CLK rise. The controller launches each",
+        "* operation one rise earlier and compares Q one rise later.", ""],
+        keeps=False)
+    lines += body()
+    lines += ruled("Stimulus") + clock()
+    lines += controller_stimulus()
+    lines += presets(plain_preset)
+    lines += saves([f"v({pin})" for pin in INPUTS] + [f"v(status_{name})" for name in STATUS]
+                   + [f"v(xm.{register}_q)" for register in REGISTERS])
+    lines += options(stop_ns, note, max_step_ps=max_step_ps, extra=extra, method=method)
+
+    lines += control(
+        ["* XSPICE drops trtol from 7 to 1 when an A device is present. Set it",
+         "* back, so the macro steps as in the other whole-macro decks.",
+         f"set xtrtol={trtol}",
+         "run",
+         "",
+         "* A run that stopped early passes nothing. linearize pads such a run",
+         "* out to the stop time, so the last simulated time is kept before it.",
+         "let simulated = time[length(time) - 1]",
+         "set simulated_to = \"$&simulated\"",
+         "linearize",
+         f"let complete = $simulated_to ge {stop_ns - SAMPLE_BEFORE_NS:.1f}n",
+         "",
+         f"meas tran supply find v(vdd) at={FIRST_EDGE_NS / 2}n",
+         "let thr = supply / 2",
+         "let bit_errors = 0",
+         "let pin_errors = 0",
+         "let reg_errors = 0",
+         ""]
+        + cycle_table(cycles) + grid()
+        + ["if complete"]
+        + ["  " + line if line else "" for line in q_checks(timing=False)
+           + pin_checks() + register_checks() + launch_checks(changes)
+           + status_checks(last_read)]
+        + ["else",
+           "  let march_pass = 0",
+           "  let t_launch_ns = 0",
+           "  let done_end = 0",
+           "  let fail_seen = 0",
+           "  let fail_address = -1",
+           "end",
+           ""]
+        + echo([("march_pass", "march_pass"), ("bit_errors", "bit_errors"),
+                ("pin_errors", "pin_errors"), ("reg_errors", "reg_errors"),
+                ("t_launch_ns", "t_launch_ns"), ("done_seen", "done_end"),
+                ("fail_seen", "fail_seen"), ("fail_addr", "fail_address")]))
+    return lines
+
+
+def input_checks(title, count, node, sample):
+    """Inputs against the table: CE and WE every cycle, A in every access
+    and D in every write. node maps a pin to its net."""
+    address = " ".join(node(f"A{bit}") for bit in range(5))
+    data = " ".join(node(f"D{bit}") for bit in range(BITS))
+    return [
+        title,
+        "let cycle = 0",
+        "while cycle < length(kind)",
+        f"  let sample = first + per_cycle * cycle {sample}",
+        f"  let {count} = {count} + ((v({node('CE')})[sample] gt thr) ne (kind[cycle] ne 0))",
+        f"  let {count} = {count} + ((v({node('WE')})[sample] gt thr) ne (kind[cycle] eq 1))",
+        "  let bit = 0",
+        f"  foreach net {address}",
+        "    let want = floor(word[cycle] / 2^bit) % 2",
+        f"    let {count} = {count} + (kind[cycle] ne 0) * ((v($net)[sample] gt thr) ne want)",
+        "    let bit = bit + 1",
+        "  end",
+        "  let bit = 0",
+        f"  foreach net {data}",
+        "    let want = floor(data[cycle] / 2^bit) % 2",
+        f"    let {count} = {count} + (kind[cycle] eq 1) * ((v($net)[sample] gt thr) ne want)",
+        "    let bit = bit + 1",
+        "  end",
+        "  let cycle = cycle + 1",
+        "end",
+        "",
+    ]
+
+
+def pin_checks():
+    return input_checks("* pins just before each CLK rise", "pin_errors",
+                        lambda pin: pin, "- before")
+
+
+def register_checks():
+    return input_checks(
+        "* registers 2 ns after each CLK rise, which a hold failure at the pins "
+        "upsets", "reg_errors", lambda pin: f"xm.{pin.lower()}_q",
+        f"+ {index_of(REGISTER_AFTER_NS)}")
+
+
+def launch_checks(changes):
+    """Delay from the CLK rise at the pin to the first change of each input,
+    which the macro's hold time must stay below."""
+    lines = ["* launch delay, CLK rise to the first rise and fall of each input",
+             "* The search starts after reset, because the bridges drive mid-rail",
+             "* until the controller has been reset.",
+             "meas tran clk_first when v(CLK)=thr rise=1",
+             "let t_launch = 1",
+             "let entry = 0",
+             compose("launch", [index - 1 for way in ("rise", "fall")
+                                for _, kind, index in changes if kind == way])]
+    for way in ("rise", "fall"):
+        pins = [pin for pin, kind, _ in changes if kind == way]
+        lines += [f"foreach pin {' '.join(pins)}",
+                  f"  meas tran t_change when v($pin)=thr {way}=1 td={FIRST_EDGE_NS - PERIOD_NS / 2}n",
+                  f"  let late = t_change - clk_first - {PERIOD_NS}n * launch[entry]",
+                  "  let t_launch = (late lt t_launch) * late + (late ge t_launch) * t_launch",
+                  "  let entry = entry + 1",
+                  "end"]
+    lines += ["let t_launch_ns = 1e9 * t_launch", ""]
+    return lines
+
+
+def status_checks(last_read):
+    """done low until the last Q is compared and high at the end, fail low
+    throughout."""
+    done_by = index_of(edge_ns(last_read + 1) - SAMPLE_BEFORE_NS)
+    end = f"length(time) - 1"
+    return [
+        "* controller status, through its own bridges",
+        f"let done_early = vecmax(v(status_done)[first,{done_by}]) gt thr",
+        f"let done_end = v(status_done)[{end}] gt thr",
+        f"let fail_seen = vecmax(v(status_fail)[first,{end}]) gt thr",
+        "let fail_address = 0",
+        "foreach bit 4 3 2 1 0",
+        f"  let fail_address = 2 * fail_address + (v(status_fail_a$bit)[{end}] gt thr)",
+        "end",
+        "let march_pass = done_end * (1 - done_early) * (1 - fail_seen)"
+        " * (bit_errors eq 0) * (pin_errors eq 0) * (reg_errors eq 0)",
+        "",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Pin timing
+# ----------------------------------------------------------------------------
+
+# Source offsets of the sweep against the CLK source. The pins see them
+# shifted by the difference of the kit buffers, which the check measures.
+PIN_OFFSETS_PS = list(range(-450, 151, 25))
+PIN_NOTE = [
+    "* The macro decks' settings. Against a reference run at ff with gear,",
+    "* reltol=1e-5 and a 100 ps cap (2,238 s of CPU), setup and hold moved by",
+    "* at most 0.3 ps and the Q times by at most 10 ps.",
+]
+
+
+def pin_cycles():
+    """Reads that flip every Q, then one sweep cycle per offset."""
+    cycles = [Cycle("idle", label="settle")]
+    for word in (1, 0, 1, 0):
+        cycles.append(Cycle("read", word, expect=pattern_word(word), label="Q timing"))
+    return cycles
+
+
+def pin_stimulus(reads, offsets_ps):
+    """The read cycles' levels half a cycle ahead, then every input toggles
+    once near each CLK rise of the sweep. Even pins of the list start low
+    and odd ones high, so every offset sees both edges."""
+    first = len(reads)
+    lines = ruled("Stimulus") + clock()
+    lines += ["* inputs, the reads set half a cycle ahead, then the sweep",
+              "* Each input moves once a cycle at the offset of the table, starting",
+              "* from the CLK source's own edge, so that both cross half supply 50 ps",
+              "* later at the sources."]
+    for index, pin in enumerate(INPUTS):
+        steps = []
+        for number, cycle in enumerate(reads):
+            when = 0.0 if number == 0 else edge_ns(number) - PERIOD_NS / 2
+            steps.append((when, level(pin_levels(cycle)[pin])))
+        value = index % 2
+        steps.append((edge_ns(first) - PERIOD_NS / 2, level(value)))
+        for number, offset in enumerate(offsets_ps):
+            value ^= 1
+            steps.append((edge_ns(first + number) + offset / 1000, level(value)))
+        lines.append(f"V{pin} {pin.lower()}s 0 PWL({pwl(steps)})")
+        lines.append(input_buffer(pin))
+    return lines + screen()
+
+
+def pin_deck():
+    reads = pin_cycles()
+    check_sequence(reads, {word: pattern_word(word) for word in range(ROWS * 2)}, q_start=0)
+    offsets = PIN_OFFSETS_PS
+    first = len(reads)
+    stop_ns = edge_ns(first + len(offsets)) + PERIOD_NS / 2
+    lines = ["figmar setup and hold at the pins, and Q from CLK, whole macro", ""]
+    lines += banner("pin_timing.sp", "setup, hold and Q timing at the pins")
+    table = ["* Full word addresses. Every read flips every bit of Q, then every",
+             "* input moves once near each CLK rise of the sweep, at the offsets",
+             "* below from the CLK source (ps):"]
+    for start in range(0, len(offsets), 10):
+        numbers = " ".join(f"{offset:5d}" for offset in offsets[start:start + 10])
+        table.append(f"*   cycles {first + start:2d} on  {numbers}")
+    lines += sequence_comment(reads, table + [""])
+    lines += body()
+    lines += pin_stimulus(reads, offsets)
+    lines += presets(plain_preset)
+    names = ["v(xm.clkd)"] + [f"v({pin})" for pin in INPUTS] + \
+            [f"v(xm.{register}_q)" for register in REGISTERS]
+    lines += saves(names)
+    lines += options(stop_ns, PIN_NOTE)
+    waves = ["v(CLK)"] + names + [f"v(Q{bit})" for bit in range(BITS)]
+    lines += control(
+        ["run",
+         "set wr_singlescale",
+         "set wr_vecnames",
+         "* benches/pin_timing.py reads the waves and prints the figures",
+         f"wrdata pin_timing.txt {' '.join(waves)}"])
+    return lines
+
+
+DECKS = {
+    "macro": lambda: macro_deck(),
+    "macro_screen": lambda: macro_deck(screen_level=1),
+    "access": access_deck,
+    "leakage": leakage_deck,
+    "power_up": lambda: power_up_deck(),
+    "march": lambda: march_deck(),
+    "pin_timing": pin_deck,
+}
+
+
 def main():
-    for name, lines in (("macro", macro_deck()), ("macro_screen", macro_deck(screen=1)),
-                        ("access", access_deck()),
-                        ("leakage", leakage_deck()),
-                        ("power_up", power_up_deck())):
-        (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines))
+    for name, build in DECKS.items():
+        (ROOT / "benches" / f"{name}.sp").write_text("\n".join(build()))
 
 
 if __name__ == "__main__":
