@@ -265,7 +265,9 @@ edge at ff, and a longer p (0.45 um) pushed the setup at ss to 0.28 to
 value only for changes at least 0.17 to 0.22 ns ahead of CLK at ff (hold
 about -0.17 ns at the pins) and a setup of 0.24 to 0.29 ns at ss. The
 whole-macro pin-timing bench measures the figures that the datasheet
-gives.
+gives. The macro bench drew 185.6 uW at tt in the sign-off run after the
+change against 182.3 uW before it (1.8 % more). The extra current was not
+broken down, and the slow stage's long input edges are the likely cause.
 
 20. Same-edge controller caught by the register hold at ss
 ==========================================================

@@ -77,7 +77,7 @@ def crossing(times, values, level):
     for k in range(1, len(times)):
         if values[k - 1] < level <= values[k]:
             return times[k - 1] + (times[k] - times[k - 1]) * (level - values[k - 1]) / (values[k] - values[k - 1])
-    raise SystemExit("SAE never rises in the split waves")
+    raise SystemExit("a strobe never rises in the split waves")
 
 
 def split_time():
@@ -86,16 +86,20 @@ def split_time():
         raise SystemExit(f"expected one split run at ss, 0 C, found {len(found)}")
     folder = found[0]
     fig, axes = figure()
+    fires = []
     for screen, label in ((0, "normal tap"), (1, "SCREEN tap")):
         waves = read_waves(folder / f"read_screen{screen}.waves")
-        times = [t * 1e9 for t in waves["time"]]
-        split = [(high - low) * 1e3 for high, low in zip(waves["v(sbl)"], waves["v(sblb)"])]
-        fire = crossing(times, waves["v(sae)"], 0.54)
-        line, = axes.plot(times, split, label=label)
+        supply = max(waves["v(xrp.clk)"])
+        start = crossing(waves["time"], waves["v(xrp.clk)"], supply / 2)
+        times = [(t - start) * 1e9 for t in waves["time"]]
+        split = [abs(high - low) * 1e3 for high, low in zip(waves["v(sbl)"], waves["v(sblb)"])]
+        fire = (crossing(waves["time"], waves["v(sae)"], supply / 2) - start) * 1e9
+        line, = axes.plot(times, split, label=f"{label}, SAE at {fire:.2f} ns")
         axes.axvline(fire, color=line.get_color(), linestyle="--", linewidth=0.8)
-    axes.set_xlim(fire - 1.5, fire + 0.5)
-    axes.set_ylim(-20, 250)
-    axes.set_xlabel("time (ns)")
+        fires.append(fire)
+    axes.set_xlim(min(fires) - 0.3, max(fires) + 0.15)
+    axes.set_ylim(-5, 250)
+    axes.set_xlabel("time from CLK (ns)")
     axes.set_ylabel("sense input split (mV)")
     axes.set_title("Split at the sense inputs, ss, 1.08 V, 0 C (dashed: SAE)", fontsize=9)
     axes.legend(fontsize=8)
