@@ -37,8 +37,6 @@ def crossings(times, values, level):
     for k in range(1, len(times)):
         before, now = values[k - 1] - level, values[k] - level
         if before < 0 <= now or before > 0 >= now:
-            if before == now:
-                continue
             found.append((times[k - 1] + (times[k] - times[k - 1]) * before / (before - now),
                           before < 0))
     return found

@@ -351,3 +351,14 @@ while tt and ss ran through. The same run from the same folder went past
 70 ns with gear integration, with trtol=1 and with a 100 ps step cap, of
 which the cap ran fastest. The march deck now caps the step at 100 ps,
 the cap of its reference run. The cause of the stop was not found.
+
+28. Pin-timing measurement on its first waves
+=============================================
+
+The first read of the pin-timing waves stopped twice. ngspice keeps the
+case of the deck's names in the wrdata header (``v(CLK)``), so the vector
+lookup now folds case. CLKD rises only in access cycles, so sweep cycles
+with CE low had no CLKD to hold the registers to. Every cycle is now held
+to the earliest CLKD of the run. Both were mended before the sign-off
+run, and the tests build their waves with a CLKD in every cycle, so the
+second case is covered by the pin-timing run itself.
