@@ -5,8 +5,10 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := build/venv
 
 GENERATED := netlist/slice.spice netlist/bit.spice netlist/figmar.spice \
+             benches/macro_body.spice benches/macro_preset.spice \
              benches/macro.sp benches/macro_screen.sp benches/access.sp \
              benches/leakage.sp benches/power_up.sp benches/march.sp \
              benches/pin_timing.sp
@@ -14,7 +16,7 @@ GENERATED := netlist/slice.spice netlist/bit.spice netlist/figmar.spice \
 IVERILOG ?= iverilog
 COSIM    := build/cosim/march.vvp
 
-.PHONY: all netlists macro test signoff check pending clean crossings
+.PHONY: all setup netlists macro test signoff check pending clean crossings
 
 all: netlists
 
@@ -27,6 +29,7 @@ netlists: $(GENERATED) $(COSIM)
 netlist/slice.spice netlist/bit.spice netlist/figmar.spice &: tools/levels.py
 	$(PYTHON) tools/levels.py
 
+benches/macro_body.spice benches/macro_preset.spice \
 benches/macro.sp benches/macro_screen.sp benches/access.sp benches/leakage.sp \
 benches/power_up.sp benches/march.sp benches/pin_timing.sp &: tools/macro_deck.py
 	$(PYTHON) tools/macro_deck.py
@@ -65,9 +68,25 @@ doc/slice_layout.png: build/gds/slice.gds layout/plot.py
 # ----------------------------------------------------------------------------
 # Main job: the whole macro at typical
 # ----------------------------------------------------------------------------
+# The four parts of the macro bench at tt, 1.2 V, 27 C, one core each. Each
+# part takes about MACRO_MINUTES of one core, and a line is printed as
+# each ends. Logs and decks in build/macro.
 
-macro: netlists
-	$(SIGNOFF) sim signoff/figmar.toml macro --corner tt
+MACRO_MINUTES := 20
+
+macro: netlists layout
+	@mkdir -p build/macro
+	@echo "make macro: 4 runs of the macro bench at tt, 1.2 V, 27 C (parts 0 to 3), about $(MACRO_MINUTES) min on 4 cores"
+	@for part in 0 1 2 3; do \
+	    ( $(SIGNOFF) sim signoff/figmar.toml macro --corner tt --at part=$$part \
+	          --at vdd=1.2 --at temp=27 -j 1 --out build/macro/part$$part \
+	          > build/macro/part$$part.log 2>&1; \
+	      echo $$? > build/macro/part$$part.status; \
+	      echo "make macro: part $$part ended: $$(grep -h '^macro tt' build/macro/part$$part.log || echo 'no figures, see build/macro/part'$$part'.log')" ) & \
+	done; wait
+	@status=0; for part in 0 1 2 3; do \
+	    [ "$$(cat build/macro/part$$part.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings of the supply and temperature ranges, outside CI
@@ -145,8 +164,15 @@ curves: netlists layout $(PLOT_PYTHON)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
-	$(PYTHON) -m pytest -q tests
+setup:
+	bash tools/setup.sh
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q pytest
+
+test: netlists $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 signoff: netlists
 	@for config in $(CONFIGS); do \

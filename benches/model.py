@@ -42,7 +42,6 @@ CELL_DRAWS = 50
 # sense runs, bracketing the splits of the three corners
 SENSE_SPLITS = (0.05, 0.2)
 SENSE_STOP_NS = 1.5
-READ_STOP_NS = 4.0
 MINIMUM_SIGMA_MV = 0.5
 
 # supplies of the device law and of the printed curves
@@ -77,7 +76,7 @@ def read_path(folder, fields, header, vdd):
     waves_path.unlink(missing_ok=True)
     simulate(folder, "read", fill("split_read.sp", fields | {
         "HEADER": header_file(folder, "read", header), "SCREEN": 0,
-        "WAVES": waves_path.name, "STOP": f"{READ_STOP_NS}n"}))
+        "WAVES": waves_path.name, "STOP": f"{split.READ_STOP_NS}n"}))
     waves = read_waves(waves_path)
     times = waves["time"]
     clock = crossing(times, waves["v(xrp.clk)"], vdd / 2)
@@ -87,7 +86,7 @@ def read_path(folder, fields, header, vdd):
     bitline_value = split.split_at_crossing(times, waves["v(sae)"], waves["v(blb0)"], waves["v(bl0)"], vdd / 2)
     output = crossing(times, waves["v(q)"], vdd / 2, rising=False, after=clock)
     return {"wordline": wordline - clock, "strobe": strobe - clock, "split": split_value,
-            "bitline": bitline_value, "clk_q": output - clock}
+            "bitline": bitline_value, "clk_q": output - clock, "sae": strobe}
 
 
 def read_current(folder, fields, header, vdd):
@@ -146,11 +145,9 @@ def offsets(folder, fields, header, process):
     return statistics.mean(values), split.sigma(values, MINIMUM_SIGMA_MV * 1e-3)
 
 
-def splits(folder, fields, header, process, vdd):
-    values = []
-    for seed in range(1, SPLIT_DRAWS + 1):
-        value, _, _ = split.read(folder, fields, f"draw{seed}", mismatch_header(header, process, seed), 0, vdd, split.SPLIT_STOP_NS)
-        values.append(value)
+def splits(folder, fields, header, process, vdd, stop_ns):
+    values = [split.read(folder, fields, f"draw{seed}", mismatch_header(header, process, seed), 0, vdd, stop_ns).split
+              for seed in range(1, SPLIT_DRAWS + 1)]
     return statistics.mean(values), split.sigma(values, MINIMUM_SIGMA_MV * 1e-3)
 
 
@@ -222,7 +219,7 @@ def main():
 
     # mismatch block runs
     offset_mean, offset_sigma = offsets(folder, fields, header, process)
-    split_mean, split_sigma = splits(folder, fields, header, process, vdd)
+    split_mean, split_sigma = splits(folder, fields, header, process, vdd, split.split_stop_ns(path["sae"]))
     rsnm_q0, rsnm_q1 = cell_statistics(folder, fields, header, process, temp, rsnm, "rsnm")
     wm_q0, wm_q1 = cell_statistics(folder, fields, header, process, temp, write_margins, "wm")
 

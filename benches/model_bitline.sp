@@ -60,7 +60,19 @@ CWsblb sblb 0 6.0f
 CWso   so   0 1.2f
 CWsob  sob  0 1.2f
 
+* idle levels
+* Every node is given its level. With the cells alone the operating point
+* took dynamic gmin stepping, which dropped the nodesets and left the cell
+* under evaluation and the output latch at their metastable points.
 .nodeset v(xcol0.q)=0 v(xcol0.qb)={vdd} v(xcol0.qx)={vdd} v(xcol0.qbx)=0
+.nodeset v(xdout.x)=0 v(xdout.xb)={vdd} v(q)={vdd}
+.nodeset v(preb)={vdd} v(xbpre.net1)=0 v(s0)={vdd} v(xbs0.net1)=0 v(s0b)=0 v(s1)=0
++ v(xbs1.net1)={vdd} v(s1b)={vdd} v(sae)=0 v(xbsae.net1)={vdd} v(wsel0)=0 v(xbws.net1)={vdd}
++ v(wlb)={vdd} v(xbwl.net1)=0 v(wl0)=0 v(wl1)=0 v(qen)=0 v(xbqen.net1)={vdd}
++ v(din)=0 v(xbdi.net1)={vdd} v(dw)=0 v(dwb)={vdd} v(xdin.dib)={vdd} v(xdin.dit)=0
+.nodeset v(sbl)={vdd} v(sblb)={vdd} v(xsa.prail)={vdd} v(xsa.sbln)=0 v(xsa.sblbn)=0
++ v(so)={vdd} v(sob)={vdd} v(xdout.a)=0 v(xdout.b)=0 v(xdout.qenb)={vdd}
++ v(xdout.px)={vdd} v(xdout.pxb)={vdd}
 
 * ----------------------------------------------------------------------------
 * Capacitance and mux lag

@@ -55,6 +55,13 @@ CQL    q    0 10f
 .ic v(bl1)={vdd} v(blb1)={vdd}
 .ic v(xdout.x)={@XSTART@*vdd} v(xdout.xb)={(1-@XSTART@)*vdd}
 
+* idle levels, so that the operating point needs no gmin stepping
+.nodeset v(sae)=0 v(xbsae.net1)={vdd} v(s0)={vdd} v(xbs0.net1)=0 v(s0b)=0 v(s1)=0
++ v(xbs1.net1)={vdd} v(s1b)={vdd} v(preb)={vdd} v(xbpre.net1)=0 v(qen)={vdd} v(xbqen.net1)=0
+.nodeset v(xsa.prail)={vdd} v(xsa.sbln)=0 v(xsa.sblbn)=0 v(so)={vdd} v(sob)={vdd}
++ v(xdout.a)=0 v(xdout.b)=0 v(xdout.qenb)=0 v(xdout.sx)=0 v(xdout.rx)=0
++ v(xdout.px)={vdd} v(xdout.pxb)={vdd} v(q)={(1-@XSTART@)*vdd} v(qload)={@XSTART@*vdd}
+
 * ----------------------------------------------------------------------------
 * Read
 * ----------------------------------------------------------------------------

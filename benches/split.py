@@ -4,12 +4,14 @@
 # ----------------------------------------------------------------------------
 """Split bench of figmar, run by signoff as a command bench."""
 
+import math
 import os
 import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -18,18 +20,37 @@ STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OFFSET_DRAWS = 50
 SPLIT_DRAWS = 30
 SEARCH_RANGE_V = 0.1
-SEARCH_STEPS = 12
-READ_STOP_NS = 4.0
-SPLIT_STOP_NS = 3.0
+SEARCH_STEPS = 10
 MINIMUM_SIGMA_MV = 0.5
 
+# read lengths
+# CLK rises at 0.1 ns in the read deck. The nominal read runs on to Q, which
+# falls by 2.01 ns at ss, 1.08 V, 0 C. A split needs the run only until SAE,
+# so the other reads at the run's own point stop SAE_MARGIN_NS after the
+# nominal read's SAE, five times the spread of SAE over the draws (40 ps at
+# ss). The guard reads are at points of their own and stop at SPLIT_STOP_NS,
+# which leaves the same margin after the latest SAE there (ss, 1.08 V).
+READ_STOP_NS = 2.7
+SAE_MARGIN_NS = 0.2
+SPLIT_STOP_NS = 1.9
+
 # screen guard: the tester's point against the field's two ends
+# Its rows are taken at temp 0 only, since its points are fixed, so the
+# guard reads are made at that temperature of the run alone.
 TESTER = (1.2, 27)
 FIELD = ((1.08, 0), (1.08, 100))
+GUARD_TEMP = 0
 
 
 class BenchError(Exception):
     """A simulation or a measurement that gives no figure."""
+
+
+class Read(NamedTuple):
+    split: float
+    clk_sae: float
+    clk_q: float | None
+    sae: float
 
 
 # ----------------------------------------------------------------------------
@@ -87,9 +108,9 @@ def split_at_crossing(times, strobe, high, low, level):
 
 
 def flip_point(trials):
-    """The differential at which the latch flips, from (dv, SO - SOB) trials.
+    """The differential at which the latch flips, from (dv, SBL - SBLB) trials.
 
-    SO wins above the flip point, so every trial that SO wins must lie above
+    SBL wins above the flip point, so every trial that SBL wins must lie above
     every trial that it loses."""
     wins = [dv for dv, difference in trials if difference > 0]
     losses = [dv for dv, difference in trials if difference <= 0]
@@ -111,7 +132,7 @@ def sigma(values, least):
 
 
 def trials_of(log_text):
-    """The (dv, SO - SOB) pairs that the offset deck echoes."""
+    """The (dv, SBL - SBLB) pairs that the offset deck echoes."""
     trials = []
     for line in log_text.splitlines():
         if line.startswith("trial"):
@@ -180,13 +201,13 @@ def simulate(folder, name, text):
 # ----------------------------------------------------------------------------
 
 def read(folder, fields, name, header_text, screen, vdd, stop_ns):
-    """One read. Returns the split at the sense-amplifier inputs, CLK to SAE and CLK to Q."""
+    """One read: the split at the sense-amplifier inputs at SAE, CLK to SAE, CLK to Q and the time of SAE."""
     header_path = folder / f"{name}.h.spice"
     header_path.write_text(header_text)
     waves_path = folder / f"{name}.waves"
     waves_path.unlink(missing_ok=True)
     simulate(folder, name, fill("split_read.sp", fields | {"HEADER": header_path.name, "SCREEN": screen,
-                                                          "WAVES": waves_path.name, "STOP": f"{stop_ns}n"}))
+                                                          "WAVES": waves_path.name, "STOP": f"{stop_ns:.3f}n"}))
     waves = read_waves(waves_path)
     times = waves["time"]
     clock = crossing(times, waves["v(xrp.clk)"], vdd / 2)
@@ -196,7 +217,12 @@ def read(folder, fields, name, header_text, screen, vdd, stop_ns):
         output = crossing(times, waves["v(q)"], vdd / 2, rising=False, after=clock) - clock
     except BenchError:
         output = None
-    return split, strobe - clock, output
+    return Read(split, strobe - clock, output, strobe)
+
+
+def split_stop_ns(sae):
+    """Length of a read that needs only the split, from the time of SAE in the nominal read at that point."""
+    return sae * 1e9 + SAE_MARGIN_NS
 
 
 def offset(folder, fields, header, process, seed):
@@ -205,14 +231,20 @@ def offset(folder, fields, header, process, seed):
     return flip_point(trials_of(simulate(folder, f"offset{seed}", text)))
 
 
-def guard(folder, fields, header, tag):
-    """Largest ratio of the screen split at the tester to the normal split in the field."""
+def guard(folder, fields, header, tag, own):
+    """Largest ratio of the screen split at the tester to the normal split in the field.
+
+    own holds the supply, temperature and normal split of the same cell at the
+    run's own point. A field point that is that point (ss, 1.08 V, 0 C) takes
+    its split rather than reading it again."""
     vdd, temp = TESTER
-    screen, _, _ = read(folder, fields, f"guard_{tag}_tester", condition_header(header, vdd, temp), 1, vdd, SPLIT_STOP_NS)
+    screen = read(folder, fields, f"guard_{tag}_tester", condition_header(header, vdd, temp), 1, vdd, SPLIT_STOP_NS).split
     normal = []
     for vdd, temp in FIELD:
-        split, _, _ = read(folder, fields, f"guard_{tag}_{temp:g}c", condition_header(header, vdd, temp), 0, vdd, SPLIT_STOP_NS)
-        normal.append(split)
+        if math.isclose(vdd, own[0]) and math.isclose(temp, own[1]):
+            normal.append(own[2])
+            continue
+        normal.append(read(folder, fields, f"guard_{tag}_{temp:g}c", condition_header(header, vdd, temp), 0, vdd, SPLIT_STOP_NS).split)
     if min(normal) <= 0:
         raise BenchError(f"the {tag} cell gives no normal split in the field ({min(normal) * 1e3:.1f} mV)")
     return screen / min(normal), screen, normal
@@ -221,54 +253,59 @@ def guard(folder, fields, header, tag):
 def main():
     environment = os.environ
     folder = Path(environment["SIGNOFF_DIR"])
-    vdd, process = float(environment["SIGNOFF_VDD"]), environment["SIGNOFF_PROCESS"]
+    vdd, temp, process = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), environment["SIGNOFF_PROCESS"]
     header = Path(environment["SIGNOFF_HEADER"]).read_text()
     fields = {"NETLIST": environment["SIGNOFF_NETLIST"], "ROOT": ROOT,
               "STDCELL": Path(environment["PDK_ROOT"], STDCELL)}
 
     # nominal cell at the run's own point
-    split, sae, access = read(folder, fields, "read_screen0", header, 0, vdd, READ_STOP_NS)
-    split_screen, sae_screen, _ = read(folder, fields, "read_screen1", header, 1, vdd, READ_STOP_NS)
-    if access is None:
+    nominal = read(folder, fields, "read_screen0", header, 0, vdd, READ_STOP_NS)
+    if nominal.clk_q is None:
         raise BenchError("Q never fell in the nominal read")
+    stop = split_stop_ns(nominal.sae)
+    screen = read(folder, fields, "read_screen1", header, 1, vdd, stop)
 
     # whole read path with mismatch, one seed a draw
     splits = {}
     for seed in range(1, SPLIT_DRAWS + 1):
-        splits[seed], _, _ = read(folder, fields, f"draw{seed}", mismatch_header(header, process, seed), 0, vdd, SPLIT_STOP_NS)
+        splits[seed] = read(folder, fields, f"draw{seed}", mismatch_header(header, process, seed), 0, vdd, stop).split
     split_values = list(splits.values())
     split_mean = statistics.mean(split_values)
     split_sigma = sigma(split_values, MINIMUM_SIGMA_MV * 1e-3)
+    weakest = min(splits, key=splits.get)
 
     offsets = [offset(folder, fields, header, process, seed) for seed in range(1, OFFSET_DRAWS + 1)]
     offset_sigma = sigma(offsets, MINIMUM_SIGMA_MV * 1e-3)
 
     # screen guard, nominal cell and the weakest draw, same silicon at each point
-    weakest = min(splits, key=splits.get)
-    guard_nominal, _, _ = guard(folder, fields, header, "nominal")
-    guard_weakest, tester_weakest, _ = guard(folder, fields, mismatch_header(header, process, weakest), "weakest")
+    guarded = math.isclose(temp, GUARD_TEMP)
+    if guarded:
+        guard_nominal, _, _ = guard(folder, fields, header, "nominal", (vdd, temp, nominal.split))
+        guard_weakest, tester_weakest, _ = guard(folder, fields, mismatch_header(header, process, weakest), "weakest",
+                                                 (vdd, temp, splits[weakest]))
 
-    print(f"split_mv = {split * 1e3:.3f}")
-    print(f"split_screen_mv = {split_screen * 1e3:.3f}")
+    print(f"split_mv = {nominal.split * 1e3:.3f}")
+    print(f"split_screen_mv = {screen.split * 1e3:.3f}")
     print(f"split_mean_mv = {split_mean * 1e3:.3f}")
     print(f"split_sigma_mv = {split_sigma * 1e3:.3f}")
     print(f"split_min_mv = {splits[weakest] * 1e3:.3f}")
     print(f"offset_sigma_mv = {offset_sigma * 1e3:.3f}")
     print(f"offset_mean_mv = {statistics.mean(offsets) * 1e3:.3f}")
     print(f"split_ratio = {(split_mean - 3 * split_sigma) / offset_sigma:.3f}")
-    print(f"split_ratio_nominal = {split / offset_sigma:.3f}")
-    print(f"split_ratio_screen = {split_screen / offset_sigma:.3f}")
-    print(f"screen_guard = {max(guard_nominal, guard_weakest):.4f}")
-    print(f"screen_guard_nominal = {guard_nominal:.4f}")
-    print(f"screen_guard_weakest = {guard_weakest:.4f}")
+    print(f"split_ratio_nominal = {nominal.split / offset_sigma:.3f}")
+    print(f"split_ratio_screen = {screen.split / offset_sigma:.3f}")
     print(f"weakest_seed = {weakest}")
-    # the weakest draw must still pass the screen on the tester by a margin
-    print(f"split_ratio_screen_weakest = {tester_weakest / offset_sigma:.3f}")
-    print(f"t_clk_sae_ns = {sae * 1e9:.4f}")
-    print(f"t_clk_sae_screen_ns = {sae_screen * 1e9:.4f}")
-    print(f"t_clk_q_ns = {access * 1e9:.4f}")
+    print(f"t_clk_sae_ns = {nominal.clk_sae * 1e9:.4f}")
+    print(f"t_clk_sae_screen_ns = {screen.clk_sae * 1e9:.4f}")
+    print(f"t_clk_q_ns = {nominal.clk_q * 1e9:.4f}")
     print(f"split_draws = {len(split_values)}")
     print(f"offset_draws = {len(offsets)}")
+    if guarded:
+        print(f"screen_guard = {max(guard_nominal, guard_weakest):.4f}")
+        print(f"screen_guard_nominal = {guard_nominal:.4f}")
+        print(f"screen_guard_weakest = {guard_weakest:.4f}")
+        # the weakest draw must still pass the screen on the tester by a margin
+        print(f"split_ratio_screen_weakest = {tester_weakest / offset_sigma:.3f}")
 
 
 if __name__ == "__main__":

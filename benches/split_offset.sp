@@ -8,14 +8,13 @@ split_offset    flip point of one mismatch draw of colmux and senseamp
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELL@
-* Gear integration at the project's reltol=1e-4 with a 2 ps step. Against
-* a reference with reltol=1e-5, a 0.5 ps step and two more bisection steps
-* (16 draws at ss, 1.08 V, 0 C), every flip point moved by at most 0.07 mV
-* and the offset sigma by 0.06%.
+* Gear integration at the project's reltol=1e-4, a 2 ps print step and a
+* 10 ps step cap. Against a reference with reltol=1e-5, a 0.5 ps step and
+* 16 bisection steps (16 draws at ss, 0 C, 4 draws each at tt, ss and ff,
+* 0 C and 100 C), every flip point moved by at most 0.061 mV and the sigma
+* of the 16 draws by 0.07%. The 2 ps cap held before moved them by 0.021 mV
+* and 0.00%, at two to three times the CPU time.
 .option method=gear
-
-* bitline differential, BL minus BLB, about a common mode 50 mV below vdd
-.param dv=0
 
 * ----------------------------------------------------------------------------
 * Supplies and strobes
@@ -54,44 +53,61 @@ CWso   so   0 1.2f
 CWsob  sob  0 1.2f
 CQ     q    0 10f
 
-.ic v(bl0)={vdd-0.05+dv/2} v(sbl)={vdd-0.05+dv/2}
-.ic v(blb0)={vdd-0.05-dv/2} v(sblb)={vdd-0.05-dv/2}
+* ----------------------------------------------------------------------------
+* State
+* ----------------------------------------------------------------------------
+* bitline differential, BL minus BLB, about a common mode 50 mV below vdd
+* HOLD and HOLDB set both sides of the mux in the operating point only, as
+* an .ic would, and are open from the first time step. The search moves
+* them with alter, because an .ic parameter needs alterparam and a reset,
+* which parses the whole deck again at every trial.
+.csparam common={vdd-0.05}
+Vhold  hold  0 {vdd-0.05}
+Vholdb holdb 0 {vdd-0.05}
+BHBL   bl0  0 I=time > 0 ? 0 : 1e4*(v(bl0)-v(hold))
+BHSBL  sbl  0 I=time > 0 ? 0 : 1e4*(v(sbl)-v(hold))
+BHBLB  blb0 0 I=time > 0 ? 0 : 1e4*(v(blb0)-v(holdb))
+BHSBLB sblb 0 I=time > 0 ? 0 : 1e4*(v(sblb)-v(holdb))
+
 .ic v(bl1)={vdd} v(blb1)={vdd}
 .ic v(xdout.x)=0 v(xdout.xb)={vdd}
+
+* idle levels, so that each trial's operating point needs no gmin stepping
+.nodeset v(sae)=0 v(xbsae.net1)={vdd} v(s0)={vdd} v(xbs0.net1)=0 v(s0b)=0 v(s1)=0
++ v(xbs1.net1)={vdd} v(s1b)={vdd} v(preb)={vdd} v(xbpre.net1)=0 v(qen)=0 v(xbqen.net1)={vdd}
+.nodeset v(xsa.prail)={vdd} v(xsa.sbln)=0 v(xsa.sblbn)=0 v(so)={vdd} v(sob)={vdd}
++ v(xdout.a)=0 v(xdout.b)=0 v(xdout.qenb)={vdd} v(xdout.sx)=0 v(xdout.rx)=0
++ v(xdout.px)={vdd} v(xdout.pxb)={vdd} v(q)={vdd}
 
 * ----------------------------------------------------------------------------
 * Search
 * ----------------------------------------------------------------------------
-* The two ends come first, then a bisection on the sign of SO - SOB. The
-* draw is kept across alterparam and reset.
-.save v(so) v(sob)
+* Bisection on the sign of SBL - SBLB at the end, which the latch holds from
+* early in its regeneration. SO and SOB switch far later near the flip point,
+* and both were still high at 0.9 ns in trials 1 mV from it at ss, 0 C, so
+* their difference only showed an overshoot there. The draw is kept across
+* alter. A flip point outside the range leaves every trial on one side,
+* which split.py rejects.
+.save v(sbl) v(sblb)
 
 .control
 let low = -@RANGE@
 let high = @RANGE@
 let step = 0
 while step < @STEPS@
-  if step = 0
-    let dvtry = low
-  else
-    if step = 1
-      let dvtry = high
-    else
-      let dvtry = (low + high) / 2
-    end
-  end
-  alterparam dv = $&dvtry
-  reset
-  tran 2p 0.9n
+  let dvtry = (low + high) / 2
+  let level = common + dvtry / 2
+  alter vhold dc = $&level
+  let level = common - dvtry / 2
+  alter vholdb dc = $&level
+  tran 2p 0.9n 0 10p
   let last = length(time) - 1
-  let sodiff = v(so)[last] - v(sob)[last]
-  echo trial $&dvtry $&sodiff
-  if step > 1
-    if sodiff > 0
-      let high = dvtry
-    else
-      let low = dvtry
-    end
+  let latched = v(sbl)[last] - v(sblb)[last]
+  echo trial $&dvtry $&latched
+  if latched > 0
+    let high = dvtry
+  else
+    let low = dvtry
   end
   let step = step + 1
 end

@@ -9,26 +9,32 @@ split_read    one read of the lumped column on the real read path
 .include @STDCELL@
 .include @ROOT@/benches/read_path.spice
 .include @ROOT@/netlist/column_lumped.spice
-* Trapezoidal integration and a 5 ps step: against a reference run with gear,
-* reltol=1e-5 and a 1 ps step (ss, 100 C), the split at SAE moved 0.07 mV and
-* SAE 0.3 ps, at a fifth of the CPU time.
+* Trapezoidal integration and a 5 ps step. Against a reference with gear,
+* reltol=1e-5 and a 1 ps step (nominal reads at tt, ss and ff, 0 C and
+* 100 C), the split at SAE moved by 0.07 mV at ss and up to 0.56 mV at ff,
+* SAE by at most 0.7 ps and Q by 0.9 ps, at a fifth of the CPU time. A step
+* of 7.5 or 10 ps more than doubled those errors.
 .option method=trap
 
 * ----------------------------------------------------------------------------
 * Supplies and pins
 * ----------------------------------------------------------------------------
-* The previous cycle was idle with every address bit high. CE and the
-* address change 0.5 ns before the CLK rise at 1 ns.
+* The previous cycle was idle, with CE low and every address bit high, and
+* the register slaves still hold it. CE and the address are at the read's
+* values from the start, so the masters have settled when CLK rises at
+* 0.1 ns. Against CE and the address changing 0.5 ns before CLK, the split
+* and CLK to SAE did not move (0.001 mV, 0.01 ps) and CLK to Q moved by
+* 0.02 ps at tt, ss and ff, so the run is 0.5 ns shorter.
 Vdd    vdd    0 {vdd}
 Vdda   vdda   0 {vdd}
-Vclk   clkin  0 PWL(0 0 1n 0 1.05n {vdd})
-Vce    cein   0 PWL(0 0 0.5n 0 0.55n {vdd})
+Vclk   clkin  0 PWL(0 0 0.1n 0 0.15n {vdd})
+Vce    cein   0 {vdd}
 Vwe    wein   0 0
-Va4    a4in   0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
-Va3    a3in   0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
-Va2    a2in   0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
-Va1    a1in   0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
-Va0    a0in   0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
+Va4    a4in   0 0
+Va3    a3in   0 0
+Va2    a2in   0 0
+Va1    a1in   0 0
+Va0    a0in   0 0
 Vscr   scrin  0 {@SCREEN@*vdd}
 
 Xrp clkin cein wein a4in a3in a2in a1in a0in scrin
@@ -100,6 +106,66 @@ Xwc13 vdda vdda wl0 wq13 wqb13 vdda 0 bitcell
 .ic v(xrp.xra2.s)={vdd} v(xrp.xra2.sb)=0 v(xrp.xra1.s)={vdd} v(xrp.xra1.sb)=0
 .ic v(xrp.xra0.s)={vdd} v(xrp.xra0.sb)=0
 .ic v(xdout.x)=0 v(xdout.xb)={vdd}
+
+* levels before the CLK rise
+* Every gate output of the read path is given its level. From zeros the
+* operating point needed dynamic gmin stepping, about a fifth of a read.
+* pins
+.nodeset v(xrp.xbck.net1)={vdd} v(xrp.clk)=0 v(xrp.xbce.net1)=0 v(xrp.ce_pin)={vdd}
++ v(xrp.xbwe.net1)={vdd} v(xrp.we_pin)=0 v(xrp.xba4.net1)={vdd} v(xrp.a4_pin)=0
++ v(xrp.xba3.net1)={vdd} v(xrp.a3_pin)=0 v(xrp.xba2.net1)={vdd} v(xrp.a2_pin)=0
++ v(xrp.xba1.net1)={vdd} v(xrp.a1_pin)=0 v(xrp.xba0.net1)={vdd} v(xrp.a0_pin)=0
++ v(xrp.xbscr.net1)={(1-@SCREEN@)*vdd} v(xrp.screen)={@SCREEN@*vdd}
+* registers, masters at the read and slaves at the idle cycle (.ic above)
+.nodeset v(xrp.xrce.ckb)={vdd} v(xrp.xrce.ckp)=0 v(xrp.xrce.d1)=0 v(xrp.xrce.d2)={vdd}
++ v(xrp.xrce.db)=0 v(xrp.xrce.m)=0 v(xrp.xrce.mb)={vdd} v(xrp.xrce.mf)=0
++ v(xrp.xrce.sf)=0 v(xrp.ce)=0 v(xrp.ceb)={vdd}
+.nodeset v(xrp.xrwe.ckb)={vdd} v(xrp.xrwe.ckp)=0 v(xrp.xrwe.d1)={vdd} v(xrp.xrwe.d2)=0
++ v(xrp.xrwe.db)={vdd} v(xrp.xrwe.m)={vdd} v(xrp.xrwe.mb)=0 v(xrp.xrwe.mf)={vdd}
++ v(xrp.xrwe.sf)=0 v(xrp.we)=0 v(xrp.web)={vdd}
+.nodeset v(xrp.xra4.ckb)={vdd} v(xrp.xra4.ckp)=0 v(xrp.xra4.d1)={vdd} v(xrp.xra4.d2)=0
++ v(xrp.xra4.db)={vdd} v(xrp.xra4.m)={vdd} v(xrp.xra4.mb)=0 v(xrp.xra4.mf)={vdd} v(xrp.xra4.sf)={vdd}
++ v(xrp.a4)={vdd} v(xrp.a4b)=0
+.nodeset v(xrp.xra3.ckb)={vdd} v(xrp.xra3.ckp)=0 v(xrp.xra3.d1)={vdd} v(xrp.xra3.d2)=0
++ v(xrp.xra3.db)={vdd} v(xrp.xra3.m)={vdd} v(xrp.xra3.mb)=0 v(xrp.xra3.mf)={vdd} v(xrp.xra3.sf)={vdd}
++ v(xrp.a3)={vdd} v(xrp.a3b)=0
+.nodeset v(xrp.xra2.ckb)={vdd} v(xrp.xra2.ckp)=0 v(xrp.xra2.d1)={vdd} v(xrp.xra2.d2)=0
++ v(xrp.xra2.db)={vdd} v(xrp.xra2.m)={vdd} v(xrp.xra2.mb)=0 v(xrp.xra2.mf)={vdd} v(xrp.xra2.sf)={vdd}
++ v(xrp.a2)={vdd} v(xrp.a2b)=0
+.nodeset v(xrp.xra1.ckb)={vdd} v(xrp.xra1.ckp)=0 v(xrp.xra1.d1)={vdd} v(xrp.xra1.d2)=0
++ v(xrp.xra1.db)={vdd} v(xrp.xra1.m)={vdd} v(xrp.xra1.mb)=0 v(xrp.xra1.mf)={vdd} v(xrp.xra1.sf)={vdd}
++ v(xrp.a1)={vdd} v(xrp.a1b)=0
+.nodeset v(xrp.xra0.ckb)={vdd} v(xrp.xra0.ckp)=0 v(xrp.xra0.d1)={vdd} v(xrp.xra0.d2)=0
++ v(xrp.xra0.db)={vdd} v(xrp.xra0.m)={vdd} v(xrp.xra0.mb)=0 v(xrp.xra0.mf)={vdd} v(xrp.xra0.sf)={vdd}
++ v(xrp.a0)={vdd} v(xrp.a0b)=0
+* control
+.nodeset v(xrp.clki)=0 v(xrp.xctrl.ck1)={vdd} v(xrp.xctrl.rckb)={vdd} v(xrp.xctrl.rckp)=0
++ v(xrp.xctrl.rmb)={vdd} v(xrp.xctrl.rs)=0 v(xrp.xctrl.rsb)={vdd} v(xrp.xctrl.rq)=0
++ v(xrp.xctrl.rm)=0 v(xrp.xctrl.cdb)={vdd} v(xrp.clkd)=0 v(xrp.xctrl.web)={vdd}
++ v(xrp.xctrl.a0b)=0 v(xrp.xctrl.saeb)={vdd} v(xrp.xctrl.wk)={vdd} v(xrp.xctrl.wlenb)={vdd}
++ v(xrp.wlen)=0 v(xrp.xctrl.ws0b)={vdd} v(wsel0)=0 v(xrp.xctrl.ws1b)={vdd} v(wsel1)=0
++ v(xrp.xctrl.rdb)={vdd} v(xrp.rclk)=0 v(xrp.xctrl.s0x)={vdd} v(s0)=0 v(s0b)={vdd}
++ v(xrp.xctrl.s1x)={vdd} v(s1)=0 v(s1b)={vdd} v(xrp.xctrl.qnb)={vdd} v(qen)=0
++ v(xrp.xctrl.pd1)={vdd} v(xrp.xctrl.pd2)=0 v(xrp.xctrl.pd3)={vdd} v(xrp.xctrl.pd4)=0
++ v(xrp.xctrl.pnm)={vdd} v(xrp.xctrl.pnb)={vdd} v(preb)=0 v(xrp.xctrl.rn)={vdd}
+* sense-enable chain
+.nodeset v(sae)=0 v(xrp.xsae.d1)={vdd} v(xrp.xsae.d2)=0 v(xrp.xsae.scrb)={(1-@SCREEN@)*vdd}
++ v(xrp.xsae.na)={vdd} v(xrp.xsae.ns)={vdd} v(xrp.xsae.sel)=0 v(xrp.xsae.saeb)={vdd}
+* row decoder and wordlines
+.nodeset v(xrp.xdec.lob0)={vdd} v(xrp.xdec.lo0)=0 v(xrp.xdec.lob1)={vdd} v(xrp.xdec.lo1)=0
++ v(xrp.xdec.lob2)={vdd} v(xrp.xdec.lo2)=0 v(xrp.xdec.lob3)=0 v(xrp.xdec.lo3)={vdd}
++ v(xrp.xdec.hib0)={vdd} v(xrp.xdec.hi0)=0 v(xrp.xdec.hib1)={vdd} v(xrp.xdec.hi1)=0
++ v(xrp.xdec.hib2)={vdd} v(xrp.xdec.hi2)=0 v(xrp.xdec.hib3)=0 v(xrp.xdec.hi3)={vdd}
++ v(xrp.wlb0)={vdd} v(xrp.wlb1)={vdd} v(xrp.wlb2)={vdd} v(xrp.wlb3)={vdd} v(xrp.wlb4)={vdd}
++ v(xrp.wlb5)={vdd} v(xrp.wlb6)={vdd} v(xrp.wlb7)={vdd} v(xrp.wlb8)={vdd} v(xrp.wlb9)={vdd}
++ v(xrp.wlb10)={vdd} v(xrp.wlb11)={vdd} v(xrp.wlb12)={vdd} v(xrp.wlb13)={vdd} v(xrp.wlb14)={vdd}
++ v(xrp.wlb15)={vdd} v(wl0)=0 v(wl1)=0 v(wl2)=0 v(wl3)=0 v(wl4)=0 v(wl5)=0 v(wl6)=0 v(wl7)=0
++ v(wl8)=0 v(wl9)=0 v(wl10)=0 v(wl11)=0 v(wl12)=0 v(wl13)=0 v(wl14)=0 v(wl15)=0
+* slice
+.nodeset v(blb0)={vdd} v(bl0)={vdd} v(blb1)={vdd} v(bl1)={vdd} v(dw)=0 v(dwb)={vdd} v(sbl)={vdd}
++ v(sblb)={vdd} v(xsa.prail)={vdd} v(xsa.sbln)=0 v(xsa.sblbn)=0 v(so)={vdd} v(sob)={vdd}
++ v(xdout.a)=0 v(xdout.b)=0 v(xdout.qenb)={vdd} v(q)={vdd} v(xdin.dib)={vdd} v(xdin.dit)=0
++ v(xbdi.net1)={vdd} v(qload)=0
 
 * ----------------------------------------------------------------------------
 * Read

@@ -49,7 +49,8 @@ and the run that shows the fix. Rows marked open are on ``signoff/pending``.
        bench fails if the draws do not spread.
      - ``split`` bench at tt, ss and ff, 0 C and 100 C (``split_ratio``);
        ``split_ratio_screen`` printed. The planted fault ``fault_chain``
-       (SCREEN select inverted) fails ``screen_guard``.
+       (SCREEN select inverted) fails ``screen_lead`` on the ``saechain``
+       bench (section 7, G3).
    * - R3
      - The sense amplifier's own precharge stayed on while SAE was low, so it
        fed the bitlines through the mux, clamped the split below 6 sigma at
@@ -161,8 +162,8 @@ corners too. The findings below held for the circuit as first landed.
        as strong as the normal one, so SAE comes earlier by the guard rule
        (screen split at 1.2 V, 27 C no larger than the normal split at
        1.08 V, 0 C and 100 C, nominal and weakest draw).
-     - Project row ``screen_guard``, every corner; planted fault
-       ``fault_chain``.
+     - Project row ``screen_guard``, every corner; project row
+       ``screen_lead`` with the planted fault ``fault_chain``.
    * - D3
      - The split rows read only a nominal cell, so the lumped column's cell
        under evaluation never carried mismatch.
@@ -270,7 +271,8 @@ corners too. The findings below held for the circuit as first landed.
        than 50 to 100 ps.
      - weak planted fault
      - The planted chain fault wires the SCREEN select inverted.
-     - ``fault_chain`` against ``screen_guard``.
+     - ``fault_chain`` against ``screen_lead`` (section 7), which the
+       inverted select fails at every corner by a lead of -24 to -55 ps.
    * - P3
      - Dropping the wire loads from the slice without setting the lumped
        column from the extraction would double the bench split.
@@ -518,7 +520,10 @@ first review belong to this step and are closed by the rows named below.
        input pair (l=1.5 um for 0.15 um), which the slice's LVS would also
        flag.
      - ``fault_model`` against ``model_access`` (14.2 %, 14.5 % and 18.3 %
-       at tt, ss and ff in model bench runs outside CI).
+       at tt, ss and ff in model bench runs outside CI). Since section 7
+       the fault is a slip in the wordline driver against
+       ``model_window``, because the sense amplifier moves into a drawn
+       leaf next.
    * - P6
      - The model's statistics come from each corner's own supply, so
        bfp_1v08 at ff and tt is not taken at 1.08 V.
@@ -563,3 +568,68 @@ first review belong to this step and are closed by the rows named below.
      - costs time
      - Open, with ``ci_time``.
      - .ci/run wall time.
+
+7. Review of the CI time and the new user's path
+================================================
+
+A review of the built macro found that the whole CI took 115 min of the
+120 min that CI is given, and that a fresh clone could not run the
+README's commands. The findings of that review that this step closes are
+listed below with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5
+     - The whole .ci/run of ba0bad7 took 115 min 11 s of wall time and
+       about 40,700 s of CPU. Whole-macro transients were 64%, the split
+       and model commands 35%, and the planted chain and model faults
+       reran the split and model commands at three corners on two cores
+       each after everything else (5,800 s).
+     - blocks every further landing
+     - The faults moved to short benches (``screen_lead``,
+       ``model_window``). The macro part covers its words in 40 cycles
+       instead of 45, with the hazard pairs folded into the pattern and a
+       cell check in place of a read-back. The split command takes its
+       operating points without gmin stepping and reads the screen guard
+       at 0 C only. Each whole-macro deck's settings were held against a
+       tighter reference at every corner it is rowed at (README section
+       4). A looser charge tolerance was rejected because it moved the
+       sense timing (doc/failures.rst, 29).
+     - .ci/run prints its wall and CPU time; ``ci_time`` on
+       signoff/pending with the figure of CI_RUN.
+   * - F6
+     - ``make macro`` failed at once on a fresh clone for want of the
+       slice's GDS, pytest was installed only by .ci/run, and the main
+       job printed nothing for 26 minutes.
+     - blocks a new user
+     - Every target builds what it needs. tools/setup.sh installs what the
+       tests use and .ci/run calls it. ``make macro`` says what it starts
+       and prints a line as each part ends.
+     - MAKE_MACRO_RUN
+   * - G3
+     - ``fault_model`` lengthened the sense pair in senseamp.spice, which
+       the model's block runs stop using once the sense amplifier is a
+       drawn leaf, so the fault would no longer be caught.
+     - planted fault lost by the next step
+     - The model's fault is a slip in the wordline driver (pull-up entered
+       as 0.30 um for 3.00 um), which stays on its schematic in the model's
+       runs. It fails ``model_window``, the model's wordline-to-SAE window
+       from one read-path run and one bitline run (about 25 s of CPU a
+       corner).
+     - ``fault_model`` against ``model_window``: 109.8, 174.6 and
+       85.2 ps on the clean tree at tt, ss and ff against at least 40 ps,
+       -83.4, -150.6 and -65.8 ps under the fault.
+   * - G5
+     - 45 min and 20,000 s of CPU are one budget, because the sign-off
+       keeps 7.4 cores busy and the faults run last on two cores each.
+     - budget missed
+     - The faults take about a minute a corner. README section 4 holds the
+       schedule, each bench with its runs and CPU a run.
+     - README section 4; ``ci_time``.

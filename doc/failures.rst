@@ -362,3 +362,30 @@ with CE low had no CLKD to hold the registers to. Every cycle is now held
 to the earliest CLKD of the run. Both were mended before the sign-off
 run, and the tests build their waves with a CLKD in every cycle, so the
 second case is covered by the pin-timing run itself.
+
+29. Looser charge tolerance moves the sense timing
+==================================================
+
+A looser charge tolerance was tried on part 0 of the macro bench, against
+the same part with the landed settings (trapezoidal, reltol=1e-4, the
+default chgtol of 1e-14). With chgtol=1e-13 the run was about 45% cheaper,
+but the least split between the sense inputs at SAE moved from 129.5 to
+157.7 mV at ss, 1.08 V and from 107.7 to 163.4 mV at 0.95 V. With
+chgtol=3e-14 it moved 2.3% at ss and 2.4% at tt, but 10.6% at ff (202.8
+against 224.3 mV), because SAE came 16 ps later in every read. With
+chgtol=2e-14 the ff run stopped at 120 ns on "timestep too small" at
+xm.xctrl.ck1. A 200 ps step cap cost 7% more iterations than the 1 ns cap
+over the first 13 cycles at ss, and abstol=1e-10 with vntol=1e-5 saved
+nothing. The whole-macro decks therefore keep the default chgtol, and the
+CPU came out of the sequence and the other benches instead.
+
+30. Access settings against their own reference
+===============================================
+
+The access deck used the macro decks' settings, which had been checked
+against a reference of the macro bench at tt only. Against its own
+reference at ss (gear, reltol=1e-5, 100 ps cap), the access came out
+7.8 ps long at 0 C and 11.8 ps long at 100 C, beyond the 10 ps kept for a
+timing row. Gear with reltol=1e-4 was worse (16 and 20 ps). Trapezoidal
+integration with reltol=1e-5 is within 3.1 ps at both temperatures, at
+about twice the CPU of an access run (374 s).

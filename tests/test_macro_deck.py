@@ -45,6 +45,63 @@ def test_march_sequence():
     deck.check_sequence(cycles, {}, q_start=None)
 
 
+def macro_pairs(cycles):
+    """(first, second, contents before the second) for each cycle pair."""
+    contents = deck.word_contents(cycles, deck.part_words())
+    return [(cycles[index - 1], cycles[index], contents[index - 1])
+            for index in range(1, len(cycles))]
+
+
+def test_macro_sequence():
+    cycles = deck.macro_cycles()
+    deck.check_sequence(cycles, deck.part_words(), q_start=0)
+    assert len(cycles) == 40
+
+    # every word written with the checkerboard, read, written inverted and read
+    for word in range(deck.WORDS_PER_PART):
+        pattern = deck.pattern_word(word)
+        operations = [(cycle.kind, cycle.data if cycle.kind == "write" else cycle.expect)
+                      for cycle in cycles if cycle.kind != "idle" and cycle.word == word
+                      and cycle.label in ("pattern", "power", "inverse")]
+        assert operations == [("write", pattern), ("read", pattern),
+                              ("write", pattern ^ 0xFF), ("read", pattern ^ 0xFF)]
+
+
+def test_macro_sequence_holds_the_hazard_pairs():
+    def crossing(first, second):
+        return (first.word % 2 == second.word % 2
+                and deck.word_row(first.word) != deck.word_row(second.word))
+
+    pairs = macro_pairs(deck.macro_cycles())
+    # a write, then a read of another row in the same columns with opposite data
+    assert any(first.kind == "write" and second.kind == "read" and crossing(first, second)
+               and first.data == second.expect ^ 0xFF for first, second, _ in pairs)
+    # a read, then a write of another row in the same columns that would
+    # change the read word's cells if it landed there
+    assert any(first.kind == "read" and second.kind == "write" and crossing(first, second)
+               and second.data != held[first.word] for first, second, held in pairs)
+    # two reads across a row boundary in the same columns with opposite data
+    assert any(first.kind == "read" and second.kind == "read" and crossing(first, second)
+               and first.expect == second.expect ^ 0xFF for first, second, _ in pairs)
+
+
+def test_macro_sequence_gives_every_bit_its_own_code():
+    cycles = deck.macro_cycles()
+    written = {cycle.word: cycle.data for cycle in cycles if cycle.label == "codes" and cycle.kind == "write"}
+    read = {cycle.word: cycle.expect for cycle in cycles if cycle.label == "codes" and cycle.kind == "read"}
+    assert written == read and len(written) == 3
+    codes = {tuple((value >> bit) & 1 for value in written.values()) for bit in range(8)}
+    assert len(codes) == 8
+
+
+def test_macro_deck_checks_the_cells_of_its_words():
+    text = "\n".join(deck.macro_deck())
+    assert text.count("foreach node ") == deck.WORDS_PER_PART
+    for part in range(deck.PARTS):
+        assert f"v({deck.cell_node(part * 4 + 3, 15)})" in text
+    assert "let bit_errors = q_errors + cell_errors" in text
+
+
 def test_sequence_check_rejects_wrong_expectation():
     cycles = deck.march_cycles()
     cycles[6].expect ^= 0x01

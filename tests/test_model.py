@@ -270,6 +270,72 @@ def test_bench_refuses_a_deck_without_the_text_it_replaces():
 
 
 # ----------------------------------------------------------------------------
+# Split bench
+# ----------------------------------------------------------------------------
+
+GUARD_FIGURES = ("screen_guard", "screen_guard_nominal", "screen_guard_weakest", "split_ratio_screen_weakest")
+
+
+def run_split_bench(tmp_path, monkeypatch, temp):
+    """split.py's main at ss, 1.08 V, with reads and offset searches replaced. Returns its figures and reads."""
+    spec = importlib.util.spec_from_file_location("split_bench", os.path.join(ROOT, "benches", "split.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    reads = []
+
+    def read(folder, fields, name, header_text, screen, vdd, stop_ns):
+        reads.append((name, stop_ns))
+        seed = int(name[4:]) if name.startswith("draw") else 0
+        clk_q = 1.9e-9 if name == "read_screen0" else None
+        field = 0.08 * name.endswith("100c")
+        return bench.Read(0.12 + 1e-3 * seed - 0.04 * screen + field, 1.5e-9, clk_q, 2.1e-9)
+
+    monkeypatch.setattr(bench, "read", read)
+    monkeypatch.setattr(bench, "offset", lambda folder, fields, header, process, seed: 0.01 * math.sin(seed))
+    header = tmp_path / "header.spice"
+    header.write_text(".lib m/cornerMOSlv.lib mos_ss\n.lib m/cornerMOShv.lib mos_ss\n"
+                      f".option seed=1 reltol=1e-4\n.temp {temp}\n.param vdd=1.08\n")
+    environment = {"SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": 1.08, "SIGNOFF_TEMP": temp, "SIGNOFF_PROCESS": "ss",
+                   "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": "cells.spice", "PDK_ROOT": "pdk"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, str(value))
+    return bench, reads
+
+
+def printed_figures(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_split_bench_reads_the_guard_at_temp_0_and_reuses_its_own_point(tmp_path, monkeypatch, capsys):
+    bench, reads = run_split_bench(tmp_path, monkeypatch, 0)
+    bench.main()
+    figures = printed_figures(capsys.readouterr().out)
+    assert all(name in figures for name in GUARD_FIGURES)
+    # 1.08 V, 0 C is the run's own point, so only the tester and 100 C are read again
+    guard_reads = [name for name, _ in reads if name.startswith("guard_")]
+    assert guard_reads == ["guard_nominal_tester", "guard_nominal_100c", "guard_weakest_tester", "guard_weakest_100c"]
+    assert float(figures["screen_guard_nominal"]) == pytest.approx(0.08 / 0.12, abs=1e-4)
+    assert float(figures["screen_guard_weakest"]) == pytest.approx(0.08 / 0.121, abs=1e-4)
+
+
+def test_split_bench_leaves_the_guard_out_at_other_temperatures(tmp_path, monkeypatch, capsys):
+    bench, reads = run_split_bench(tmp_path, monkeypatch, 100)
+    bench.main()
+    figures = printed_figures(capsys.readouterr().out)
+    assert not any(name in figures for name in GUARD_FIGURES)
+    assert "split_ratio" in figures and figures["weakest_seed"] == "1"
+    assert not any(name.startswith("guard_") for name, _ in reads)
+
+
+def test_split_bench_stops_the_draws_after_the_nominal_sae(tmp_path, monkeypatch, capsys):
+    bench, reads = run_split_bench(tmp_path, monkeypatch, 100)
+    bench.main()
+    stops = dict(reads)
+    assert stops["read_screen0"] == bench.READ_STOP_NS
+    assert stops["read_screen1"] == stops["draw30"] == pytest.approx(2.1 + bench.SAE_MARGIN_NS)
+
+
+# ----------------------------------------------------------------------------
 # Curves
 # ----------------------------------------------------------------------------
 

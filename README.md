@@ -222,23 +222,35 @@ outside CI by `make crossings`. Their figures, failures included, are in doc/cro
 ## 3. Use
 
 The project needs the `signoff` command of this machine, ngspice 45 with KLU, Python 3 with
-numpy, Magic with the kit's tech files, make and the IHP SG13G2 kit under $PDK_ROOT. KLayout
-is needed only for the layout figure. Only a `signoff run` that ends in SIGNOFF PASS is signed
-off. A `signoff sim` run is a design aid and is not a sign-off.
+numpy, Magic with the kit's tech files, Icarus Verilog, Yosys, OpenROAD with its flow scripts,
+make, patch and the IHP SG13G2 kit under $PDK_ROOT. KLayout is needed only for the layout
+figure. Only a `signoff run` that ends in SIGNOFF PASS is signed off. A `signoff sim` run is a
+design aid and is not a sign-off.
 
-The targets are listed below.
+A fresh clone is set up by one command, which installs make and patch (as root), checks the
+machine's tools and the kit, and puts pytest in a virtual environment under build/venv:
 
-| Target          | Action                                                                   |
-|-----------------|--------------------------------------------------------------------------|
-| make macro      | Whole macro at tt, all four parts, with its figures                      |
-| make layout     | GDS of the bitcell and the slice in build/gds                            |
-| make plot       | doc/slice_layout.png from the slice's GDS                                |
-| make crossings  | Block benches at the range crossings and skew corners, outside CI        |
-| make model_curves | Model and extracted access against supply at tt, outside CI            |
-| make curves     | Datasheet plots from runs of their own (matplotlib in a venv of its own) |
-| make check      | Generated netlists, pytest, `signoff run` on each configuration, pending |
+```
+bash tools/setup.sh
+```
 
-The tests, which .ci/run calls after installing what it needs, are run by:
+The targets are listed below. Each builds what it needs first (netlists, decks, the compiled
+controller and the slice's GDS).
+
+| Target            | Action                                                                   |
+|-------------------|--------------------------------------------------------------------------|
+| make macro        | Whole macro at tt, 1.2 V, 27 C, all four parts, with their figures       |
+| make test         | pytest on the generators, the model, the benches' scripts and the controller |
+| make check        | Generated netlists, pytest, `signoff run` on each configuration, pending |
+| make layout       | GDS of the bitcell and the slice in build/gds                            |
+| make plot         | doc/slice_layout.png from the slice's GDS                                |
+| make crossings    | Block benches at the range crossings and skew corners, outside CI        |
+| make model_curves | Model and extracted access against supply at tt, outside CI              |
+| make curves       | Datasheet plots from runs of their own (matplotlib in a venv of its own) |
+
+`make macro` is the main job. It starts four runs of the macro bench, one a core, prints a
+line as it starts and one as each part ends, and takes about MACRO_WALL on a quiet machine
+(logs in build/macro). The tests, which .ci/run calls after the set-up, are run by:
 
 ```
 make check
@@ -246,41 +258,53 @@ make check
 
 ## 4. Simulation cost
 
-The decks' simulator settings were each chosen against one tighter reference run of the same
-deck, and each deck says which. The table below gathers them.
+### 4.1 Settings
 
-| Deck                 | Settings                                   | Reference run                                 | Difference from the reference                        |
-|----------------------|--------------------------------------------|-----------------------------------------------|------------------------------------------------------|
-| macro, macro_screen, access, leakage | trapezoidal, reltol=1e-4, 1 ns step cap | gear, reltol=1e-5, 100 ps cap, part 0 at tt, extracted slice (3,230 s of CPU) | same bit errors, power 0.17% higher, t_q one 20 ps output step later |
-| power_up             | trapezoidal, reltol=1e-4, 100 ps step cap  | reltol=1e-5, 20 ps cap, tt                    | same bit errors, ramp peak 1.7% higher, a third of the CPU time |
-| split_read           | trapezoidal, reltol=1e-4, 5 ps step        | gear, reltol=1e-5, 1 ps step, ss, 100 C       | split 0.07 mV, SAE 0.3 ps, a fifth of the CPU time   |
-| split_offset         | gear, reltol=1e-4, 2 ps step               | gear, reltol=1e-5, 0.5 ps step, 16 draws at ss | flip points within 0.07 mV, offset sigma 0.06%       |
-| column               | gear, reltol=1e-5, 20 ps step cap          | 2 ps cap at tt, ff and ss                     | splits within 0.9 mV, SAE within 3 ps                |
-| droop                | gear, reltol=1e-5, 50 ps step cap          | 5 ps cap                                      | droops within 0.1%                                   |
-| slice_read           | gear, reltol=1e-4, 5 ps step cap           | reltol=1e-5, 1 ps cap, ff                     | t_split_ns 0.1 ps, a third of the run time           |
-| rsnm                 | DC sweep in steps of VDD/1000, reltol=1e-4 | steps of VDD/10000, reltol=1e-6, 10 draws     | margins within 0.01 mV                               |
-| wm                   | gear, reltol=1e-4, 100 ps step cap         | reltol=1e-5, 10 ps cap, 10 draws              | flip points within 0.14 mV                           |
-| march                | trapezoidal, reltol=1e-4, trtol=7, 100 ps step cap | gear, reltol=1e-5, 100 ps cap, trtol=1, tt (4,631 s of CPU) | same pass, bit and pin errors, launch 4.5 ps apart (with a 1 ns cap, which stopped the ff run, doc/failures.rst, 27) |
-| pin_timing           | as the macro decks                         | gear, reltol=1e-5, 100 ps cap, ff (2,238 s of CPU) | setup and hold within 0.3 ps, Q within 10 ps       |
-| model_sense          | gear, reltol=1e-4, 2 ps step               | reltol=1e-5, 0.5 ps step, tt                  | SAE to Q within 0.1 ps                               |
+Each deck's simulator settings were held against a tighter reference run of the same deck at
+every corner that a row takes it to, and the deck's own comment says which. A whole-macro deck
+must keep the same bit errors and pass verdicts, power at tt within 1%, hazard peaks within
+10%, the least split between bit 0's sense inputs at SAE within 5%, the written bitline floor
+within 1 mV of its reference, and timing within 10 ps on the decks that hold a timing row
+(access, pin_timing). The table below lists the runs. The candidate and reference runs were
+made with `signoff sim` on part 0 of the deck in build/exp, eight to fifteen runs at once on
+eight cores, so their CPU times are those of a loaded machine.
 
-The first reference for the macro decks held the slice's schematic, without wire, and was run
-again on the extracted slice (doc/failures.rst, 17). The 100 ps step cap that once kept a 0.95
-V macro run from stopping on a too-small time step (doc/failures.rst, 6) is no longer needed
-since the sense latch fires in reads only. Every macro deck, the 0.95 V parts included, runs to
-its end with a 1 ns cap. The march deck caps its step at 100 ps, because its ff run stopped on a
-too-small time step with the 1 ns cap (doc/failures.rst, 27).
+| Deck, corner                 | Settings                                 | Reference run (CPU)                                      | Difference from the reference |
+|------------------------------|------------------------------------------|----------------------------------------------------------|-------------------------------|
+| macro, tt                    | trapezoidal, reltol=1e-4, 1 ns cap       | gear, reltol=1e-5, 100 ps cap, 45-cycle part of 75ded65 (3,230 s) | same bit errors, power 0.17% high; not rerun on the 40-cycle part |
+| macro, ss, 1.08 V            | as above                                 | trapezoidal, reltol=1e-5 (2,407 s)                       | same bit errors, split 129.5 against 130.1 mV (0.5%), hazards within 4.3%, floor within 0.1 mV |
+| macro, ss, 0.95 V            | as above                                 | trapezoidal, reltol=1e-5 (2,417 s)                       | same bit errors, split 107.7 against 107.4 mV (0.3%), hazards within 2.1%, floor within 0.2 mV |
+| macro, ff                    | as above                                 | trapezoidal, reltol=1e-5 (2,108 s)                       | same bit errors, split 202.8 against 199.8 mV (1.5%), hazards within 4.9%, floor within 0.1 mV |
+| macro_screen, ss and ff      | as above                                 | SCREEN_REF                                               | SCREEN_DIFF |
+| access, ss, 0 C and 100 C    | trapezoidal, reltol=1e-5, 1 ns cap       | gear, reltol=1e-5, 100 ps cap (487 s a run)              | access within 3.1 ps |
+| leakage, ff                  | trapezoidal, reltol=1e-4, 1 ns cap       | gear, reltol=1e-5, 100 ps cap (123 s)                    | array current equal to 5 digits |
+| power_up, tt, ss and ff      | trapezoidal, reltol=1e-4, 100 ps cap     | POWER_REF                                                | POWER_DIFF |
+| march, tt                    | trapezoidal, reltol=1e-4, trtol=7, 100 ps cap | gear, reltol=1e-5, trtol=1, 100 ps cap (4,631 s)    | same pass, bit and pin errors, launch 4.5 ps apart |
+| march, ss and ff             | as above                                 | MARCH_REF                                                | MARCH_DIFF |
+| pin_timing, ff               | trapezoidal, reltol=1e-4, 1 ns cap       | gear, reltol=1e-5, 100 ps cap (2,238 s)                  | setup and hold within 0.3 ps, Q within 10 ps |
+| pin_timing, ss               | as above                                 | gear, reltol=1e-5, 100 ps cap (2,559 s)                  | setup 0.287 against 0.284 ns, hold -0.236 against -0.234 ns, latest Q within 8.8 ps |
+| split_read, split_offset     | SPLIT_SETTINGS                           | SPLIT_REF                                                | SPLIT_DIFF |
+| column                       | gear, reltol=1e-5, 20 ps step cap        | 2 ps cap at tt, ff and ss                                | splits within 0.9 mV, SAE within 3 ps |
+| droop                        | gear, reltol=1e-5, 50 ps step cap        | 5 ps cap                                                 | droops within 0.1% |
+| slice_read                   | gear, reltol=1e-4, 5 ps step cap         | reltol=1e-5, 1 ps cap, ff                                | t_split_ns 0.1 ps |
+| saechain                     | trapezoidal, reltol=1e-4, 10 ps step cap | gear, reltol=1e-5, 1 ps cap at tt, ss and ff (344 to 365 s) | lead within 0.07 ps, SAE within 2.6 ps |
+| rsnm                         | DC sweep in steps of VDD/1000, reltol=1e-4 | steps of VDD/10000, reltol=1e-6, 10 draws              | margins within 0.01 mV |
+| wm                           | gear, reltol=1e-4, 100 ps step cap       | reltol=1e-5, 10 ps cap, 10 draws                         | flip points within 0.14 mV |
+| model_sense                  | gear, reltol=1e-4, 2 ps step             | reltol=1e-5, 0.5 ps step, tt                             | SAE to Q within 0.1 ps |
 
-The whole-macro runs are the longest. One part of the macro bench (45 cycles of 10 ns, the
-extracted slice in each of the eight bits) took 1,019 to 1,265 s of wall time in CI, eight runs
-at once on eight cores, at tt, ss, ff and 0.95 V alike. The SCREEN runs took 1,131 s and
-1,265 s, a power_up run 327 to 364 s, an access run 178 s and the leakage run 36 s. The split
-command at one corner and temperature runs 30 read-path draws and 50 offset draws. In the run
-of commit ba0bad7 a march run (43 cycles under d_cosim) took 1,049 to 1,152 s, a pin-timing run
-(31 cycles) 616 to 671 s and a model run 923 to 937 s, each from the start of its folder to its
-last file.
+Cheaper settings were tried on the macro deck and rejected. A charge tolerance of 3e-14
+(three times the default) saved about a quarter of the CPU but moved SAE 16 ps and the split
+10.6% at ff, and 2e-14 stopped the ff run on a too-small time step (doc/failures.rst, 29). The
+macro decks therefore keep their settings, and their CPU came down through the sequence,
+which covers the eight words of a part in 40 cycles rather than 45.
 
-The whole of .ci/run took 115 min 11 s of wall time on eight cores (6,911 s, printed by the
-script) for commit ba0bad7, in a fresh clone with CI=true and an empty HOME. Of that, the models
-sign-off's spec check took 4,672 s and its three planted faults 2,206 s. That is above the 30 min
-that CI aims at, so ci_time stands on signoff/pending.
+### 4.2 Schedule
+
+The whole sign-off starts the runs below. The CPU of a run is that of the named runs, made with
+seven or more other runs at once, as in CI.
+
+SCHEDULE
+
+### 4.3 CI time
+
+CI_TIME
