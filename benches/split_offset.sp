@@ -9,11 +9,11 @@ split_offset    flip point of one mismatch draw of colmux and senseamp
 .include @NETLIST@
 .include @STDCELL@
 * Gear integration at the project's reltol=1e-4, a 2 ps print step and a
-* 10 ps step cap. Against a reference with reltol=1e-5, a 0.5 ps step and
-* 16 bisection steps (16 draws at ss, 0 C, 4 draws each at tt, ss and ff,
-* 0 C and 100 C), every flip point moved by at most 0.061 mV and the sigma
-* of the 16 draws by 0.07%. The 2 ps cap held before moved them by 0.021 mV
-* and 0.00%, at two to three times the CPU time.
+* 10 ps step cap. Against a reference with reltol=1e-5, a 0.5 ps step, a
+* 1.5 ns run and 16 bisection steps (50 draws at ss, 0 C and 4 draws at each
+* of tt, ss and ff, 0 C and 100 C), every flip point moved by at most
+* 0.08 mV and the sigma of the 50 draws by 0.3%. A 2 ps cap gave 0.06 mV and
+* 0.2% at two to three times the CPU time.
 .option method=gear
 
 * ----------------------------------------------------------------------------
@@ -83,11 +83,11 @@ BHSBLB sblb 0 I=time > 0 ? 0 : 1e4*(v(sblb)-v(holdb))
 * Search
 * ----------------------------------------------------------------------------
 * Bisection on the sign of SBL - SBLB at the end, which the latch holds from
-* early in its regeneration. SO and SOB switch far later near the flip point,
-* and both were still high at 0.9 ns in trials 1 mV from it at ss, 0 C, so
-* their difference only showed an overshoot there. The draw is kept across
-* alter. A flip point outside the range leaves every trial on one side,
-* which split.py rejects.
+* early in its regeneration. SO and SOB switch far later near the flip point.
+* At ss, 0 C both were still high at 0.9 ns in trials 1 mV from it, and the
+* sign of their overshoot put some flip points 1.5 mV off and the offset
+* sigma 2% high. The draw is kept across alter. A flip point outside the
+* range leaves every trial on one side, which split.py rejects.
 .save v(sbl) v(sblb)
 
 .control

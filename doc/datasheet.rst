@@ -455,6 +455,14 @@ The specification's rows are listed below with the worst figure over
 each row's corners, from the whole sign-off run in .ci/run of commit
 ba0bad7 (CI in the sections above).
 
+The run of commit fa56446 moved three of them. The access bench now runs
+with reltol=1e-5, which its own reference at ss asked for, and gave
+1.968 ns at 0 C and 1.961 ns at 100 C. The offset search now judges the
+sense inputs rather than the latch outputs, which gave a split ratio of
+9.10 at ss, 0 C and a screen margin of 9.26. The model then read 3.43 %,
+4.13 % and 2.40 % fast at tt, ss and ff, with bfp_1v08 of 4.4e-14 at ss.
+The README's section 2 lists that run.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 32 22 18

@@ -603,7 +603,8 @@ listed below with the runs that cover them.
        4). A looser charge tolerance was rejected because it moved the
        sense timing (doc/failures.rst, 29).
      - .ci/run prints its wall and CPU time; ``ci_time`` on
-       signoff/pending with the figure of CI_RUN.
+       signoff/pending with the figure of the CI run of fa56446 (101 min 7 s
+       of wall time, about 37,000 s of CPU, so F5 is not closed).
    * - F6
      - ``make macro`` failed at once on a fresh clone for want of the
        slice's GDS, pytest was installed only by .ci/run, and the main
@@ -612,7 +613,10 @@ listed below with the runs that cover them.
      - Every target builds what it needs. tools/setup.sh installs what the
        tests use and .ci/run calls it. ``make macro`` says what it starts
        and prints a line as each part ends.
-     - MAKE_MACRO_RUN
+     - ``make macro`` in a fresh clone with an empty HOME (working tree of
+       fa56446): layout built, four parts at tt with 0 bit errors and
+       185.51 to 185.57 uW. The whole .ci/run of fa56446 ran tools/setup.sh
+       and ``make check`` in a fresh clone with an empty HOME.
    * - G3
      - ``fault_model`` lengthened the sense pair in senseamp.spice, which
        the model's block runs stop using once the sense amplifier is a

@@ -389,3 +389,47 @@ reference at ss (gear, reltol=1e-5, 100 ps cap), the access came out
 timing row. Gear with reltol=1e-4 was worse (16 and 20 ps). Trapezoidal
 integration with reltol=1e-5 is within 3.1 ps at both temperatures, at
 about twice the CPU of an access run (374 s).
+
+31. Macro part 2 at ff stops at 70 ns
+=====================================
+
+In the whole CI run of fa56446, part 2 of the macro bench at ff stopped
+on "timestep too small" at the CLK rise at 70 ns (node xm.xctrl.ck1), with
+the 1 ns step cap that the other 15 parts ran through. It is the stop of
+entry 27, met by the march deck at the same corner. The same deck from
+the same folder ran past 70 ns with a 300 ps or a 100 ps cap. The macro
+decks now cap the step at 100 ps, as the march deck does, because that
+cap has run every march corner as well. It costs about 18% more CPU than
+the 300 ps cap over the first 90 ns. With it, parts 0 to 3 at ff ran
+through with 0 bit errors, the least split at SAE 203.2 to 205.0 mV
+against 199.8 mV with reltol=1e-5, and about 1,040 s of CPU a part, and
+macro_screen at ff also ran through (build/exp, outside CI).
+
+32. Offset flip point taken from the output latch
+=================================================
+
+The offset search judged each trial by SO - SOB at the end of the run.
+Near the flip point both outputs were still high at 0.9 ns at ss, 0 C, so
+the sign came from their overshoot, which put some flip points 1.5 mV off
+and the offset sigma about 2% high. The search now judges SBL - SBLB,
+which the latch holds from early in its regeneration. The offset sigma at
+ss, 0 C moved from 9.81 to 9.59 mV and split_ratio from 8.90 to 9.10.
+
+33. Operating point of the model's bitline deck
+===============================================
+
+With nodesets on the cells alone, the operating point of the model's
+bitline deck needed dynamic gmin stepping, which dropped the nodesets and
+left the cell under evaluation and the output latch at their metastable
+points. Every node of the deck now has its idle level as a nodeset. In
+the CI run of fa56446 no deck of the split command and none of the
+model's read-path, bitline and sense runs stepped gmin. Four of the
+model's write-margin runs at ss (wm.sp) still did, which cost little.
+
+34. CI time script printed no CPU
+=================================
+
+The first .ci/run that printed its times gave "CI CPU time: 0 s" after
+101 min of wall time, because ``times`` ran in a pipe, whose subshell has
+no children of its own. The script now writes ``times`` to a file from
+the shell itself and reads it back.

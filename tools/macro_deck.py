@@ -467,16 +467,24 @@ def saves(extra=()):
 
 
 STEP_NOTE = [
-    "* The output step sets the checks' time grid. The internal step is",
-    "* capped at 1 ns, well above it, because ngspice otherwise caps it at the",
-    "* output step. Against a reference run of part 0 at tt on the extracted",
-    "* slice with gear, reltol=1e-5 and a 100 ps cap (power 181.99 uW, t_q",
-    "* 1.36 ns, 3,230 s of CPU), trapezoidal integration with reltol=1e-4 gave",
-    "* the same bit errors, power within 0.17% and t_q within one output step,",
-    "* in about 1,100 s. On the slice's schematic, reltol=1e-3 missed the power",
-    "* by 1.3% (gear) and 2.2% (trapezoidal). The 100 ps cap that the 0.95 V",
-    "* runs once needed is no longer needed, now that the sense latch fires in",
-    "* reads only.",
+    "* The output step sets the checks' time grid. Trapezoidal integration",
+    "* with reltol=1e-4, held against part 0 with reltol=1e-5 at every corner",
+    "* of the rows: the same bit errors, the least split at SAE within 1.5%",
+    "* (ss, ff, 0.95 V, and SCREEN high at ss and ff), hazard peaks within",
+    "* 4.9% and the written bitline floor within 0.2 mV, at half the CPU. At",
+    "* tt, against gear with reltol=1e-5 and a 100 ps cap on the 45-cycle",
+    "* part, power was within 0.17%. Those runs capped the step at 1 ns, but",
+    "* part 2 at ff then stopped on a too-small time step at the CLK rise at",
+    "* 70 ns, so the step is capped at 100 ps, as in the march deck. A charge",
+    "* tolerance of 3e-14 moved SAE 16 ps at ff, so chgtol keeps its default.",
+]
+
+MACRO_MAX_STEP_PS = 100
+
+LEAKAGE_NOTE = [
+    "* The macro decks' settings. A reference run at ff with gear,",
+    "* reltol=1e-5 and a 100 ps cap gave the same array current to five",
+    "* digits (0.63753 uA).",
 ]
 
 ACCESS_NOTE = [
@@ -496,16 +504,18 @@ MARCH_NOTE = [
     "* stopped on a too-small time step at 70 ns. A reference run at tt with",
     "* gear, reltol=1e-5, a 100 ps cap and trtol=1 (4,631 s of CPU) gave the",
     "* same pass and the same bit and pin errors as the 1 ns cap, and a launch",
-    "* delay 4.5 ps shorter (0.138 against 0.143 ns).",
+    "* delay 4.5 ps shorter (0.138 against 0.143 ns). Reference runs at ss and",
+    "* ff with reltol=1e-5 gave the same pass and errors and launch delays",
+    "* within 6.6 ps.",
 ]
 MARCH_MAX_STEP_PS = 100
 
 POWER_UP_NOTE = [
     "* No uic and no .ic, so the transient starts from the operating point",
     "* with every source at 0 V. Trapezoidal integration, reltol=1e-4 and a",
-    "* 100 ps step cap: a reference run at tt with reltol=1e-5 and a 20 ps",
-    "* cap gave the same bit errors and a ramp peak 1.7% lower (0.799 against",
-    "* 0.813 mA), for 2.9 times the CPU time.",
+    "* 100 ps step cap. Reference runs with reltol=1e-5 at tt, ss and ff gave",
+    "* the same bit errors and ramp peaks 0.6%, 5.4% and 1.2% apart (0.815,",
+    "* 0.438 and 1.255 mA), for about twice the CPU time.",
 ]
 
 
@@ -519,10 +529,10 @@ def options(stop_ns, note=STEP_NOTE, start=" uic", max_step_ps=MAX_STEP_PS, extr
 
 # Each deck's settings, chosen against its own reference runs (the note)
 SETTINGS = {
-    "macro":        dict(note=STEP_NOTE),
-    "macro_screen": dict(note=STEP_NOTE),
+    "macro":        dict(note=STEP_NOTE, max_step_ps=MACRO_MAX_STEP_PS),
+    "macro_screen": dict(note=STEP_NOTE, max_step_ps=MACRO_MAX_STEP_PS),
     "access":       dict(note=ACCESS_NOTE, extra=" reltol=1e-5"),
-    "leakage":      dict(note=STEP_NOTE),
+    "leakage":      dict(note=LEAKAGE_NOTE),
     "power_up":     dict(note=POWER_UP_NOTE, start="", max_step_ps=POWER_UP_MAX_STEP_PS),
     "march":        dict(note=MARCH_NOTE, max_step_ps=MARCH_MAX_STEP_PS),
 }

@@ -118,22 +118,23 @@ extracted slice.
 
 | Quantity                                         | Limit      | Plan budget | This design                   | From                                   |
 |--------------------------------------------------|------------|-------------|-------------------------------|----------------------------------------|
-| Read access, ss, 1.08 V, 0 C and 100 C           | 3.5 ns     | 2.2 ns      | 1.979 ns                      | access bench, extracted slice          |
-| Split ratio at the worst corner                  | at least 6 | 8 to 12     | 8.90 (ss, 0 C)                | split command                          |
+| Read access, ss, 1.08 V, 0 C and 100 C           | 3.5 ns     | 2.2 ns      | 1.968 ns                      | access bench, extracted slice          |
+| Split ratio at the worst corner                  | at least 6 | 8 to 12     | 9.10 (ss, 0 C)                | split command                          |
 | SAE to Q, ss, 0 C                                |            | 0.4 ns      | 0.38 ns                       | split command, CLK to Q less CLK to SAE |
 | Screen guard, nominal and weakest cell           |            | at most 1   | 0.87 to 0.90                  | split command                          |
 | Array standby current, ff, 1.32 V, 100 C         | 1 uA       | 0.8 uA      | 0.638 uA                      | leakage bench, extracted slice         |
 | Power, tt, write and read alternating            | 300 uW     | 150 uW      | 185.6 uW                      | macro bench, extracted slice           |
-| One macro part, one core, eight runs at once     |            | 500 s       | 1,019 to 1,265 s of wall time | macro bench in CI                      |
+| One macro part, one core, eight runs at once     |            | 500 s       | 980 to 1,050 s of CPU (1 ns cap) | macro bench, part 0 in build/exp       |
 | Register hold at the pins, ff                    |            | 0 ns, 0.15 ns kept | -0.185 ns              | pin_timing bench, extracted slice      |
 | Register setup at the pins, ss                   |            | 0.3 ns      | 0.287 ns                      | pin_timing bench, extracted slice      |
-| Whole CI on eight cores                          | 30 min aim | 30 min      | 115 min 11 s                  | .ci/run in a fresh clone               |
+| Whole CI on eight cores                          | 30 min aim | 30 min      | 101 min 7 s (fa56446)         | .ci/run in a fresh clone               |
 
 Three figures miss their budget. The macro draws 185.6 uW at tt, 3.3 uW more than before the
 registers' slow input stage (doc/failures.rst, 19). Of the 182.3 uW of the earlier run (commit
 aed5ecc), 146.8 uW was drawn from VDD by the periphery and 35.5 uW from VDDA by the array, whose read bitlines still swing almost to ground
-at tt (doc/failures.rst, 18). A macro part costs about twice its budget on the extracted slice,
-and so the whole CI runs at nearly four times its aim. All three stand on signoff/pending. The plan's
+at tt (doc/failures.rst, 18). A macro part costs more than twice its budget on the extracted
+slice, and the 16 parts of the sign-off alone take about 18,000 s of CPU, so the whole CI runs
+well above its aim. All three stand on signoff/pending. The plan's
 other budgets have moved as follows (design review N8). The screen is a stronger gate on the
 last chain node rather than an earlier node, CLK to wordline is 1.30 ns at ss, 0 C against its
 1.2 ns share, the mux passes about 0.6 of the bitline split, and QEN opens with the read clock
@@ -143,7 +144,8 @@ rather than after SAE.
 
 The table below holds one figure for each row of the specification and of the project. Each is
 the worst over the row's corners and parameters in the whole sign-off run (`signoff run
-signoff/figmar.toml` in the whole .ci/run of commit ba0bad7, in a fresh clone). "Extracted"
+signoff/figmar.toml` in the whole .ci/run of commit fa56446, in a fresh clone), where a row's
+figure moved from the run of ba0bad7, and from the run of ba0bad7 otherwise. "Extracted"
 means the slice and bitcell ran from their extracted layout (capacitance only) with the other
 blocks on their schematics, and "schematic" that no drawn block was in the bench. Rows not met
 and parts not built are listed in signoff/pending, which CI prints.
@@ -151,12 +153,12 @@ and parts not built are listed in signoff/pending, which CI prints.
 | Row                 | Limit            | Worst figure           | Corners of the row                         | From                                |
 |---------------------|------------------|------------------------|--------------------------------------------|-------------------------------------|
 | function_typical    | 0 bit errors     | 0                      | tt, parts 0 to 3                           | extracted, macro bench              |
-| function            | 0 bit errors     | 0                      | tt, ss, ff, parts 0 to 3                   | extracted, macro bench              |
+| function            | 0 bit errors     | 0, part 2 at ff not measured | tt, ss, ff, parts 0 to 3             | extracted, macro bench              |
 | low_voltage         | 0 bit errors     | 0 (stretch row)        | ss, 0.95 V, 0 C, parts 0 to 3              | extracted, macro bench              |
-| access_time         | at most 3.5 ns   | 1.979 ns               | ss, 0 C and 100 C                          | extracted, access bench             |
+| access_time         | at most 3.5 ns   | 1.968 ns               | ss, 0 C and 100 C                          | extracted, access bench             |
 | read_snm            | at least 60 mV   | 88.31 mV               | ff, 1.08 V, mean - 3 sigma of 100 samples  | extracted cell, rsnm bench          |
 | write_margin        | at least 120 mV  | 268.95 mV              | ss, 0 C, mean - 3 sigma of 100 samples     | extracted cell, wm bench            |
-| split_ratio         | at least 6       | 8.897                  | tt, ss, ff, 0 C and 100 C                  | lumped column, split command        |
+| split_ratio         | at least 6       | 9.098                  | tt, ss, ff, 0 C and 100 C                  | lumped column, split command        |
 | lumped_vs_full      | at most 5 %      | 1.167 %                | tt                                         | extracted slice, column bench       |
 | standby_leakage     | at most 1 uA     | 0.638 uA               | ff                                         | extracted, leakage bench            |
 | power               | at most 300 uW   | 185.6 uW               | tt, parts 0 to 3                           | extracted, macro bench              |
@@ -170,10 +172,10 @@ and parts not built are listed in signoff/pending, which CI prints.
 | controller_route    | 0 violations     | 0                      | routed                                     | stock OpenROAD flow                 |
 | function_screen     | 0 bit errors     | 0                      | ss, ff, part 0, SCREEN high                | extracted, macro_screen bench       |
 | power_up            | 0 bit errors     | 0                      | tt, ss, ff                                 | extracted, power_up bench           |
-| hazard_wordline     | at most 0.1 V    | 32.6 mV                | tt, ss, ff, parts 0 to 3                   | extracted, macro bench              |
-| hazard_wsel         | at most 0.1 V    | 45.3 mV                | tt, ss, ff, parts 0 to 3                   | extracted, macro bench              |
-| screen_guard        | at most 1        | 0.903                  | tt, ss, ff                                 | lumped column, split command        |
-| screen_margin       | at least 6       | 9.053                  | tt, ss, ff                                 | lumped column, split command        |
+| hazard_wordline     | at most 0.1 V    | 32.9 mV                | tt, ss, ff, parts 0 to 3                   | extracted, macro bench              |
+| hazard_wsel         | at most 0.1 V    | 45.1 mV                | tt, ss, ff, parts 0 to 3                   | extracted, macro bench              |
+| screen_guard        | at most 1        | 0.903                  | tt, ss, ff, 0 C                            | lumped column, split command        |
+| screen_margin       | at least 6       | 9.258                  | tt, ss, ff, 0 C                            | lumped column, split command        |
 | read_snm_q0         | at least 60 mV   | 84.37 mV               | ff, 1.08 V, 100 samples                    | extracted cell, rsnm bench          |
 | read_snm_q1         | at least 60 mV   | 92.35 mV               | ff, 1.08 V, 100 samples                    | extracted cell, rsnm bench          |
 | write_margin_q0     | at least 120 mV  | 269.5 mV               | ss, 0 C, 100 samples                       | extracted cell, wm bench            |
@@ -182,34 +184,39 @@ and parts not built are listed in signoff/pending, which CI prints.
 | lumped_leakage      | at most 5 %      | 22.7 %, missed         | ff and ss, 100 C                           | extracted slice, droop bench        |
 | pin_hold            | at most -0.15 ns | -0.185 ns              | ss, ff                                     | extracted, pin_timing bench         |
 | pin_setup           | at most 0.3 ns   | 0.287 ns               | ss, ff                                     | extracted, pin_timing bench         |
+| screen_lead         | at least 10 ps   | 23.76 ps (ff)          | tt, ss, ff                                 | schematic, saechain bench           |
+| model_window        | at least 40 ps   | 85.16 ps (ff)          | tt, ss, ff                                 | schematic read path, model_path bench |
 
-The macro drew 185.5 to 185.6 uW at tt, 146.0 uW at ss, 241.5 uW at ff and 112.0 uW at
-0.95 V (ss, 0 C), with t_q of 1.38 ns, 2.16 ns, 1.02 ns and 3.2 ns from CLK. The peak supply
+The macro drew 185.5 to 185.6 uW at tt, 145.9 to 146.0 uW at ss, 241.4 uW at ff and 112.0 uW
+at 0.95 V (ss, 0 C). The least split between bit 0's sense inputs at SAE over a part's reads was
+166.1 mV at tt, 129.5 mV at ss, 202.8 mV at ff and 107.7 mV at 0.95 V, and the written bitline
+fell to -0.15 mV at most. The macro bench no longer prints Q timing, which moves with its
+settings, and the access bench holds it. The peak supply
 current during the power-up ramp was 0.41 mA at ss, 0.82 mA at tt and 1.27 mA at ff, and the
-whole macro drew 2.47 uA in standby at ff, of which 0.64 uA was the array. The model read 4.15 %,
-4.66 % and 3.62 % fast at tt, ss and ff, the march ran through d_cosim with the controller's
-inputs reaching the pins 0.12 to 0.17 ns after CLK, and the earliest Q change after CLK was
-0.882 ns at ff. All come from the same run, and doc/datasheet.rst gives the rest.
+whole macro drew 2.47 uA in standby at ff, of which 0.64 uA was the array. The model read 3.43 %,
+4.13 % and 2.40 % fast at tt, ss and ff against the access deck's tighter settings (it read
+4.15 %, 4.66 % and 3.62 % in the run of ba0bad7), the march ran through d_cosim with the
+controller's inputs reaching the pins 0.12 to 0.17 ns after CLK, and the earliest Q change after
+CLK was 0.882 ns at ff. All come from the two runs named above, and doc/datasheet.rst gives the rest.
 
 The split command gives the figures below at each corner of the same run (lumped column,
 extracted bitcell, read path on the schematic).
 
 | Corner, temperature | Split mean | Split sigma | Offset sigma | Split ratio | Screen guard | Screen margin | CLK to SAE | CLK to Q |
 |---------------------|------------|-------------|--------------|-------------|--------------|---------------|------------|----------|
-| tt, 0 C             | 161.6 mV   | 13.7 mV     | 9.79 mV      | 12.31       | 0.896        | 10.23         | 0.949 ns   | 1.178 ns |
-| tt, 100 C           | 167.5 mV   | 13.0 mV     | 9.82 mV      | 13.08       | 0.896        | 10.20         | 0.985 ns   | 1.219 ns |
-| ss, 0 C             | 131.6 mV   | 14.8 mV     | 9.81 mV      | 8.90        | 0.903        | 9.05          | 1.532 ns   | 1.909 ns |
-| ss, 100 C           | 137.1 mV   | 13.8 mV     | 9.60 mV      | 9.98        | 0.903        | 9.25          | 1.530 ns   | 1.902 ns |
-| ff, 0 C             | 188.1 mV   | 12.9 mV     | 10.01 mV     | 14.94       | 0.873        | 10.84         | 0.650 ns   | 0.802 ns |
-| ff, 100 C           | 194.7 mV   | 12.4 mV     | 10.10 mV     | 15.60       | 0.873        | 10.75         | 0.695 ns   | 0.856 ns |
+| tt, 0 C             | 161.6 mV   | 13.7 mV     | 9.80 mV      | 12.30       | 0.896        | 10.22         | 0.949 ns   | 1.178 ns |
+| tt, 100 C           | 167.5 mV   | 13.0 mV     | 9.82 mV      | 13.09       | not taken    | not taken     | 0.985 ns   | 1.219 ns |
+| ss, 0 C             | 131.6 mV   | 14.8 mV     | 9.59 mV      | 9.10        | 0.903        | 9.26          | 1.532 ns   | 1.909 ns |
+| ss, 100 C           | 137.1 mV   | 13.8 mV     | 9.64 mV      | 9.95        | not taken    | not taken     | 1.530 ns   | 1.902 ns |
+| ff, 0 C             | 188.1 mV   | 12.9 mV     | 10.01 mV     | 14.95       | 0.873        | 10.85         | 0.650 ns   | 0.802 ns |
+| ff, 100 C           | 194.7 mV   | 12.4 mV     | 10.10 mV     | 15.60       | not taken    | not taken     | 0.695 ns   | 0.856 ns |
 
-The registers' new devices moved the mismatch draws of the read path, so the split mean and
-sigma moved by a few millivolts from the run of commit aed5ecc, while CLK to SAE and CLK to Q
-stayed the same.
+The offset is now judged on the sense inputs rather than on the latch outputs, which lowered
+the offset sigma by up to 2% (doc/failures.rst, 32).
 
 The split ratio sits inside its 8 to 12 band at the worst corner (ss) and above it at ff,
 because the bitline speeds up more than the chain. The screen guard and the screen margin are
-taken at fixed points of their own, so the two temperatures of a corner give the same value.
+taken at fixed points of their own, so they are read in the 0 C run of each corner only.
 
 The drawn slice alone meets its own row in `signoff run signoff/slice.toml`: DRC clean on the
 kit's deck, LVS match for the slice and the bitcell, and a split of 100 mV between the sense
@@ -249,8 +256,11 @@ controller and the slice's GDS).
 | make curves       | Datasheet plots from runs of their own (matplotlib in a venv of its own) |
 
 `make macro` is the main job. It starts four runs of the macro bench, one a core, prints a
-line as it starts and one as each part ends, and takes about MACRO_WALL on a quiet machine
-(logs in build/macro). The tests, which .ci/run calls after the set-up, are run by:
+line as it starts and one as each part ends (logs in build/macro). A part takes 1,000 to 1,200 s
+of CPU, so the job should take about 20 min on four free cores. In a fresh clone with an empty
+HOME it built the layout and ran all four parts without errors in 41 min, while 15 other
+simulations shared the machine (4,223 s of CPU, before the 100 ps step cap of doc/failures.rst,
+31). The tests, which .ci/run calls after the set-up, are run by:
 
 ```
 make check
@@ -271,19 +281,21 @@ eight cores, so their CPU times are those of a loaded machine.
 
 | Deck, corner                 | Settings                                 | Reference run (CPU)                                      | Difference from the reference |
 |------------------------------|------------------------------------------|----------------------------------------------------------|-------------------------------|
-| macro, tt                    | trapezoidal, reltol=1e-4, 1 ns cap       | gear, reltol=1e-5, 100 ps cap, 45-cycle part of 75ded65 (3,230 s) | same bit errors, power 0.17% high; not rerun on the 40-cycle part |
+| macro, tt                    | trapezoidal, reltol=1e-4, 1 ns cap, since then a 100 ps cap | gear, reltol=1e-5, 100 ps cap, 45-cycle part of 75ded65 (3,230 s) | same bit errors, power 0.17% high; not rerun on the 40-cycle part |
 | macro, ss, 1.08 V            | as above                                 | trapezoidal, reltol=1e-5 (2,407 s)                       | same bit errors, split 129.5 against 130.1 mV (0.5%), hazards within 4.3%, floor within 0.1 mV |
 | macro, ss, 0.95 V            | as above                                 | trapezoidal, reltol=1e-5 (2,417 s)                       | same bit errors, split 107.7 against 107.4 mV (0.3%), hazards within 2.1%, floor within 0.2 mV |
 | macro, ff                    | as above                                 | trapezoidal, reltol=1e-5 (2,108 s)                       | same bit errors, split 202.8 against 199.8 mV (1.5%), hazards within 4.9%, floor within 0.1 mV |
-| macro_screen, ss and ff      | as above                                 | SCREEN_REF                                               | SCREEN_DIFF |
+| macro, ff, 100 ps cap        | trapezoidal, reltol=1e-4, 100 ps cap     | trapezoidal, reltol=1e-5, 1 ns cap (2,108 s)             | parts 0 to 3: same bit errors, split 203.2 to 205.0 mV (2.6%), hazards within 4%, 1,040 s a part |
+| macro_screen, ss and ff      | as above                                 | trapezoidal, reltol=1e-5 (2,458 and 2,134 s)             | same bit errors, split 83.4 against 84.6 mV (1.4%) at ss and 151.0 against 149.1 mV (1.3%) at ff, hazards within 4.8%, floor within 0.1 mV |
 | access, ss, 0 C and 100 C    | trapezoidal, reltol=1e-5, 1 ns cap       | gear, reltol=1e-5, 100 ps cap (487 s a run)              | access within 3.1 ps |
 | leakage, ff                  | trapezoidal, reltol=1e-4, 1 ns cap       | gear, reltol=1e-5, 100 ps cap (123 s)                    | array current equal to 5 digits |
-| power_up, tt, ss and ff      | trapezoidal, reltol=1e-4, 100 ps cap     | POWER_REF                                                | POWER_DIFF |
+| power_up, tt, ss and ff      | trapezoidal, reltol=1e-4, 100 ps cap     | trapezoidal, reltol=1e-5, 100 ps cap (about 680 s a run) | same bit errors; ramp peak 0.6%, 5.4% and 1.2% from the reference (no row holds it) |
 | march, tt                    | trapezoidal, reltol=1e-4, trtol=7, 100 ps cap | gear, reltol=1e-5, trtol=1, 100 ps cap (4,631 s)    | same pass, bit and pin errors, launch 4.5 ps apart |
-| march, ss and ff             | as above                                 | MARCH_REF                                                | MARCH_DIFF |
+| march, ss and ff             | as above                                 | trapezoidal, reltol=1e-5, trtol=7, 100 ps cap (2,832 and 2,526 s) | same pass, bit and pin errors, launch within 6.6 ps |
 | pin_timing, ff               | trapezoidal, reltol=1e-4, 1 ns cap       | gear, reltol=1e-5, 100 ps cap (2,238 s)                  | setup and hold within 0.3 ps, Q within 10 ps |
 | pin_timing, ss               | as above                                 | gear, reltol=1e-5, 100 ps cap (2,559 s)                  | setup 0.287 against 0.284 ns, hold -0.236 against -0.234 ns, latest Q within 8.8 ps |
-| split_read, split_offset     | SPLIT_SETTINGS                           | SPLIT_REF                                                | SPLIT_DIFF |
+| split_read                   | trapezoidal, reltol=1e-4, 5 ps step      | gear, reltol=1e-5, 1 ps step, nominal reads at tt, ss and ff, 0 C and 100 C | split within 0.56 mV, SAE within 0.7 ps, Q within 0.9 ps |
+| split_offset                 | gear, reltol=1e-4, 2 ps print step, 10 ps cap | reltol=1e-5, 0.5 ps step, 16 bisection steps, 50 draws at ss, 0 C and 4 at every corner and temperature | flip points within 0.08 mV, offset sigma within 0.3% |
 | column                       | gear, reltol=1e-5, 20 ps step cap        | 2 ps cap at tt, ff and ss                                | splits within 0.9 mV, SAE within 3 ps |
 | droop                        | gear, reltol=1e-5, 50 ps step cap        | 5 ps cap                                                 | droops within 0.1% |
 | slice_read                   | gear, reltol=1e-4, 5 ps step cap         | reltol=1e-5, 1 ps cap, ff                                | t_split_ns 0.1 ps |
@@ -296,15 +308,50 @@ Cheaper settings were tried on the macro deck and rejected. A charge tolerance o
 (three times the default) saved about a quarter of the CPU but moved SAE 16 ps and the split
 10.6% at ff, and 2e-14 stopped the ff run on a too-small time step (doc/failures.rst, 29). The
 macro decks therefore keep their settings, and their CPU came down through the sequence,
-which covers the eight words of a part in 40 cycles rather than 45.
+which covers the eight words of a part in 40 cycles rather than 45. Part 2 at ff stopped on a
+too-small time step at 70 ns in the CI run of fa56446 with the 1 ns cap, so the macro decks cap
+the step at 100 ps since then (doc/failures.rst, 31). The other corners were not rerun with
+that cap, which is tighter than the one their references were held against.
 
 ### 4.2 Schedule
 
-The whole sign-off starts the runs below. The CPU of a run is that of the named runs, made with
-seven or more other runs at once, as in CI.
+The whole sign-off starts the runs below, one a core, in row order, and the planted faults run
+last on two cores each. The CPU of a run comes from the runs named beside it, each made with
+seven or more other runs on the machine, as in CI. Where only a wall time was taken, from the
+first to the last file of the run's folder in the CI run of fa56446, the table says so.
 
-SCHEDULE
+| Bench        | Runs | Points                                    | CPU a run                    | From                       | In all    |
+|--------------|------|-------------------------------------------|------------------------------|----------------------------|-----------|
+| macro        | 16   | tt, ss, ff and ss at 0.95 V, parts 0 to 3 | 980 to 1,050 s (1 ns cap), about 1,200 s with the 100 ps cap | build/exp, part 0 at each point | 19,000 s |
+| macro_screen | 2    | ss and ff, part 0                         | 1,085 s (1 ns cap)           | build/exp                  | 2,400 s   |
+| march        | 3    | tt, ss and ff                             | 1,265 to 1,351 s             | build/exp                  | 3,900 s   |
+| split        | 6    | tt, ss and ff, 0 C and 100 C              | 729 s (ss, 0 C)              | build/A; 597 to 805 s wall in CI | 4,100 s |
+| model        | 3    | tt, ss and ff                             | 1,042 to 1,184 s wall        | CI of fa56446              | 3,400 s   |
+| pin_timing   | 2    | ss and ff                                 | 616 to 671 s wall            | CI of ba0bad7              | 1,300 s   |
+| power_up     | 3    | tt, ss and ff                             | 592 to 672 s wall            | CI of fa56446              | 1,900 s   |
+| access       | 2    | ss, 0 C and 100 C                         | 374 s                        | build/exp                  | 750 s     |
+| saechain     | 3    | tt, ss and ff                             | 38 to 46 s                   | build/B                    | 130 s     |
+| model_path   | 3    | tt, ss and ff                             | 20 to 25 s                   | build/B                    | 70 s      |
+| column       | 2    | tt and ff                                 | 57 to 71 s wall              | CI of fa56446              | 130 s     |
+| droop        | 2    | ss and ff, 100 C                          | 10 s wall                    | CI of fa56446              | 20 s      |
+| leakage      | 1    | ff                                        | 35 s                         | build/exp                  | 35 s      |
+| rsnm, wm     | 200  | ff at 1.08 V and ss at 0 C, 100 samples each | 1 to 2 s wall             | CI of fa56446              | 300 s     |
+| ctrl_flow    | 1    | slow and fast Liberty                     | 173 s wall on two cores      | CI of fa56446              | 350 s     |
+| faults       | 8    | fault_chain and fault_model at three corners, fault_logic, fault_layout | under a minute each | build/B | 300 s |
+
+That is about 37,000 s of CPU for the figmar sign-off, against the 40,700 s measured on 79cf63e,
+and the 16 macro parts alone hold half of it.
 
 ### 4.3 CI time
 
-CI_TIME
+The whole .ci/run of commit fa56446 was run in a fresh clone with CI=true and an empty HOME.
+Its figmar spec check took 5,960 s (99 min) of wall time on eight cores, with up to seven
+settings-reference simulations of section 4.1 sharing the machine for its first 40 minutes. It
+ended in an error, because part 2 of the macro bench at ff stopped at 70 ns with the 1 ns step
+cap (doc/failures.rst, 31). Every other row was measured and met, except lumped_leakage, which
+is on signoff/pending. The whole .ci/run took 101 min 7 s of wall time (6,067 s, printed by the
+script). Its CPU line printed 0 s, because `times` ran in a pipe's subshell, so that run's CPU
+was not recorded (doc/failures.rst, 34), and the figure of about 37,000 s comes from the
+schedule above. That is far above the 40 min and 17,000 s that were aimed at,
+and ci_time stays on signoff/pending. The commit after it caps the macro decks' step at 100 ps
+and was checked by the four ff parts and SCREEN at ff outside CI, not by the whole CI again.
