@@ -68,9 +68,9 @@ doc/slice_layout.png: build/gds/slice.gds layout/plot.py
 # ----------------------------------------------------------------------------
 # Main job: the whole macro at typical
 # ----------------------------------------------------------------------------
-# The four parts of the macro bench at tt, 1.2 V, 27 C, one core each. Each
-# part takes about MACRO_MINUTES of one core, and a line is printed as
-# each ends. Logs and decks in build/macro.
+# The four parts of the macro bench at tt, 1.2 V, 27 C, one core each, about
+# MACRO_MINUTES of wall time on four free cores. A line is printed as each
+# part ends. Logs and decks in build/macro.
 
 MACRO_MINUTES := 20
 

@@ -23,8 +23,7 @@ done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: missing kit: ihp-sg13g2"; exit 1; }
 [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "setup: missing OpenROAD flow scripts: FLOW_HOME"; exit 1; }
 
-# Python environment for the tests
-python3 -m venv --system-site-packages build/venv
-build/venv/bin/python -m pip install -q pytest
+# Python environment for the tests, from the Makefile's own rule
+make --no-print-directory build/venv/bin/pytest
 build/venv/bin/python -c "import numpy, pytest"
 echo "setup: build/venv holds pytest and numpy"
