@@ -231,11 +231,16 @@ CI). A run of the same deck outside CI gave the same figures.
      - 0.891 ns
      - ``access_time`` holds 3.5 ns
 
+These figures hold at the two corners of the table. Over the specified
+range the setup is longer at ss, 1.08 V, 100 C, where it exceeds 0.3 ns,
+and the hold is closer to zero at ff, 1.32 V, 0 C.
+
 A negative hold means that an input may change that long before the CLK
 rise and still be taken as the old value, so a controller that launches
-on the same edge meets it with 0.185 ns to spare at ff. The controller's
-flow takes a setup of 0.29 ns, a hold of -0.18 ns, an earliest Q of
-0.88 ns and the specification's 3.5 ns as the latest Q (flow/constraint.sdc).
+on the same edge meets it with 0.185 ns to spare at ff, 1.32 V, 100 C.
+The controller's flow takes a setup of 0.29 ns, a hold of -0.18 ns, an
+earliest Q of 0.88 ns and the specification's 3.5 ns as the latest Q
+(flow/constraint.sdc).
 
 6. Test mode and screen
 =======================

@@ -637,3 +637,22 @@ listed below with the runs that cover them.
      - The faults take about a minute a corner. README section 4 holds the
        schedule, each bench with its runs and CPU a run.
      - README section 4; ``ci_time``.
+
+8. Documents against the user's reading
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Documents omitted the lumped column's 6.0 fF sense-node wire and
+       gave pin setup and hold at two corners as if worst over the range.
+     - misleads a user
+     - Both now stated.
+     - Documents only; no run.

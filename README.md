@@ -51,7 +51,7 @@ The blocks are listed below with their netlists.
 | dff           | netlist/dff.spice           | Transmission-gate master-slave register                          |
 | datain        | netlist/datain.spice        | Write data drivers                                               |
 | dout          | netlist/dout.spice          | Output latch driven on both nodes, and the Q driver              |
-| column_lumped | netlist/column_lumped.spice | One cell under evaluation and one cell of 15 fingers, opposite data |
+| column_lumped | netlist/column_lumped.spice | One cell under evaluation and one cell of 15 fingers, opposite data. Its benches run it on the schematic periphery with 6.0 fF on each sense node, the drawn slice's wire there |
 
 The levels above hold only instances. The slice (netlist/slice.spice) holds 2 columns of 16
 cells, 2 precharge, 2 wdrv, the mux and the sense amplifier, and its drawn layout replaces any
@@ -69,9 +69,9 @@ stock OpenROAD flow (flow/), and the Python error and noise model (model/) with 
 bench (benches/model.py).
 
 The registers' input path carries a slow stage (n 0.15/2.0 um), because the master closes three
-inverters after the CLK pin. It holds the hold time at the pins at -0.185 ns at ff and the
-setup at 0.287 ns at ss (pin_timing bench, doc/failures.rst, 19), so a controller that launches
-on the same CLK rise is safe.
+inverters after the CLK pin. It holds the hold time at the pins at -0.185 ns at ff, 1.32 V,
+100 C and the setup at 0.287 ns at ss, 1.08 V, 0 C (pin_timing bench, doc/failures.rst, 19), so
+a controller that launches on the same CLK rise is safe.
 
 ### 1.2 Read and write
 
