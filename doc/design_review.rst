@@ -603,8 +603,8 @@ listed below with the runs that cover them.
        4). A looser charge tolerance was rejected because it moved the
        sense timing (doc/failures.rst, 29).
      - .ci/run prints its wall and CPU time; ``ci_time`` on
-       signoff/pending with the figure of the CI run of fa56446 (101 min 7 s
-       of wall time, about 37,000 s of CPU, so F5 is not closed).
+       signoff/pending with the figure of the CI run of 7eb4502 (52 min 10 s
+       of wall time, 22,511 s of CPU, so F5 is not closed).
    * - F6
      - ``make macro`` failed at once on a fresh clone for want of the
        slice's GDS, pytest was installed only by .ci/run, and the main

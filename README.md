@@ -125,9 +125,9 @@ extracted slice.
 | Array standby current, ff, 1.32 V, 100 C         | 1 uA       | 0.8 uA      | 0.638 uA                      | leakage bench, extracted slice         |
 | Power, tt, write and read alternating            | 300 uW     | 150 uW      | 185.6 uW                      | macro bench, extracted slice           |
 | One macro part, one core, eight runs at once     |            | 500 s       | 980 to 1,050 s of CPU (1 ns cap) | macro bench, part 0 in build/exp       |
-| Register hold at the pins, ff                    |            | 0 ns, 0.15 ns kept | -0.185 ns              | pin_timing bench, extracted slice      |
-| Register setup at the pins, ss                   |            | 0.3 ns      | 0.287 ns                      | pin_timing bench, extracted slice      |
-| Whole CI on eight cores                          | 30 min aim | 30 min      | 101 min 7 s (fa56446)         | .ci/run in a fresh clone               |
+| Register hold at the pins, ff, 1.32 V, 100 C     |            | 0 ns, 0.15 ns kept | -0.185 ns              | pin_timing bench, extracted slice      |
+| Register setup at the pins, ss, 1.08 V, 0 C      |            | 0.3 ns      | 0.287 ns                      | pin_timing bench, extracted slice      |
+| Whole CI on eight cores                          | 30 min aim | 30 min      | 52 min 10 s (7eb4502)         | .ci/run in a fresh clone               |
 
 Three figures miss their budget. The macro draws 185.6 uW at tt, 3.3 uW more than before the
 registers' slow input stage (doc/failures.rst, 19). Of the 182.3 uW of the earlier run (commit
@@ -344,14 +344,15 @@ and the 16 macro parts alone hold half of it.
 
 ### 4.3 CI time
 
-The whole .ci/run of commit fa56446 was run in a fresh clone with CI=true and an empty HOME.
-Its figmar spec check took 5,960 s (99 min) of wall time on eight cores, with up to seven
-settings-reference simulations of section 4.1 sharing the machine for its first 40 minutes. It
-ended in an error, because part 2 of the macro bench at ff stopped at 70 ns with the 1 ns step
-cap (doc/failures.rst, 31). Every other row was measured and met, except lumped_leakage, which
-is on signoff/pending. The whole .ci/run took 101 min 7 s of wall time (6,067 s, printed by the
-script). Its CPU line printed 0 s, because `times` ran in a pipe's subshell, so that run's CPU
-was not recorded (doc/failures.rst, 34), and the figure of about 37,000 s comes from the
-schedule above. That is far above the 40 min and 17,000 s that were aimed at,
-and ci_time stays on signoff/pending. The commit after it caps the macro decks' step at 100 ps
-and was checked by the four ff parts and SCREEN at ff outside CI, not by the whole CI again.
+The whole .ci/run of commit 7eb4502 was run in a fresh clone with CI=true and an empty HOME,
+with nothing else on the machine. It passed (exit 0) in 3,130 s (52 min 10 s) of wall time on
+eight cores and 22,511 s of CPU (user and system), both printed by the script. pytest passed
+110 tests; the figmar spec check took 3,054 s and met 31 of its 32 rows, the open one being
+lumped_leakage, which is on signoff/pending; the planted faults passed 3 of 3 in 48 s; the
+slice ended in SIGNOFF PASS. The measured CPU is below the schedule's estimate of about
+37,000 s; the gap was not examined bench by bench. That is still above the
+45 min bound and the 40 min and 17,000 s aimed at, and ci_time stays on signoff/pending.
+
+The whole run before it, of commit fa56446, took 101 min 7 s and ended in an error, because
+part 2 of the macro bench at ff stopped at 70 ns with the 1 ns step cap (doc/failures.rst, 31);
+its CPU was not recorded (doc/failures.rst, 34). The macro decks now cap the step at 100 ps.
