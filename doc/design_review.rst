@@ -641,6 +641,9 @@ listed below with the runs that cover them.
 8. Documents against the user's reading
 =======================================
 
+The README and the datasheet were read against the decks and the pin
+timing over the range. The finding is listed below.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 12 25 18
